@@ -47,6 +47,22 @@ xcc nc out sky130_fd_pr__cap_mim_m3_1 w=28 l=28  ; 1.57 pF, loop unity gain 0.52
 * through Cgs above 100 kHz and the pair loses about 30% of its gm near unity gain.
 xcf inp vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28  ; 1.57 pF, VTAP then moves about 10% of inn
 
+* output hold until the bias flows
+* With no bias current the first stage leaves x floating low, and M6 pulls VREF up
+* with VDD during the supply ramp. A copy of the bias against a weak pull-up drives
+* an inverter, which holds x at VDD until the core's current reaches the amplifier.
+xmhn hn ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; W/L 20, four bias units in one short device, sinks about 2 uA
+xmhp_0 hp1 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; weak pull-up, six in series: 0.06 to 1.1 uA from 2.5 to 5.5 V
+xmhp_1 hp2 vss hp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhp_2 hp3 vss hp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhp_3 hp4 vss hp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhp_4 hp5 vss hp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhp_5 hn vss hp5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xchn hn vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  ; 52 fF to VDD keeps hn up during fast ramps, where the pull-up is too weak
+xmin hb hn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; inverter, W/L 1, trips near VDD/2
+xmip hb hn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhold x hb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; holds M6 off, small drain on x
+
 * wire loads, estimates until drawn
 cwire_nd nd vss 5f
 cwire_x x vss 5f
@@ -54,5 +70,7 @@ cwire_tail tail vss 5f
 cwire_ibias ibias vss 5f
 cwire_nc nc vss 5f
 cwire_out out vss 10f
+cwire_hn hn vss 2f
+cwire_hb hb vss 2f
 
 .ends ostrimref_amp

@@ -27,7 +27,16 @@ xm3_15 m3d b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32
 * M3 cascode
 * Its gate sits on VGS2, so M3's drain stays near 4 VT at any current. A gate on
 * vcore gave a second operating point with M3 in triode near vcore = 0.7 V.
-xm3c pcas a m3d vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; W/L 64 against M2's 4, small drain on pcas
+xm3c m3e a m3d vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; W/L 64 against M2's 4
+
+* second M3 cascode, for impact ionization
+* It takes the supply's share above M3c at L = 8, where the card's substrate
+* current is eight times smaller, and puts only a narrow drain on pcas. Its gate
+* sits two diodes up, so M3c keeps about 0.7 V and M3k carries the rest.
+xm3k pcas hi2 m3e vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; W/L 1/2
+xmh hi2 pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; ID/16 for the two diodes
+xmh1 hi2 hi2 hi1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmh2 hi1 hi1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS mirror, self-biased cascodes
 xm0_0 x0 pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; two units, 160 um2, overdrive near 0.2 V
@@ -51,6 +60,9 @@ cwire_vtap vtap vss 10f
 cwire_a a vss 5f
 cwire_b b vss 10f
 cwire_m3d m3d vss 10f
+cwire_m3e m3e vss 3f
+cwire_hi2 hi2 vss 2f
+cwire_hi1 hi1 vss 2f
 cwire_pcas pcas vss 5f
 cwire_pgate pgate vss 10f
 cwire_x0 x0 vss 3f
