@@ -13,8 +13,9 @@ xdut vdd_pin 0 vref t0 t1 t2 t3 t4 t5 ostrimref
 .include load.spice
 
 .save v(vref) i(vsupply)
-.tran 0.2u 600u
-.meas tran idd_late avg i(vsupply) from=500u to=600u
+* 20 ns maximum step, so the start-up is resolved (halving it changes nothing)
+.tran 20n 200u 0 20n
+.meas tran idd_late avg i(vsupply) from=150u to=200u
 .meas tran idd_ua param='-idd_late*1e6'
-.meas tran vref_late_v avg v(vref) from=500u to=600u
+.meas tran vref_late_v avg v(vref) from=150u to=200u
 .end

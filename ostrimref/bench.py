@@ -15,10 +15,13 @@ TOP_CELL = ROOT / "spice" / "ostrimref.spice"
 TRIM_TEMP = 27
 TRIM_VDD = 3.6
 
-# supply ramp and the late window that VREF is averaged over
+# supply ramp, the late window that VREF is averaged over and the maximum step
+# A step of 0.1 us or more once hid a limit cycle of the start-up leg with the
+# core. At 20 ns the start-up is resolved, and halving it changes nothing.
 RAMP = 10e-6
-STOP = 600e-6
-WINDOW_START = 500e-6
+STOP = 200e-6
+WINDOW_START = 150e-6
+MAX_STEP = 20e-9
 
 # sweeps
 TEMPERATURES = tuple(range(-40, 126, 5))
@@ -125,7 +128,7 @@ def transient_deck(setup: Setup, code: int, temp: float, vdd: float) -> str:
     return circuit + f"""
 .control
 save v(vref) v(xdut.xcore.a) v(xdut.xcore.b)
-tran 0.2u {STOP:g}
+tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}
 let core_drop = v(xdut.xcore.a) - v(xdut.xcore.b)
 meas tran vref_late avg v(vref) from={WINDOW_START:g} to={STOP:g}
 meas tran vref_high max v(vref) from={WINDOW_START:g} to={STOP:g}
