@@ -3,7 +3,8 @@ CONFIG := signoff/ostrimref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := accuracy tempco line psrr current startup loop trimrange
 
-.PHONY: typical test unit signoff netlists fit operating-point ladder-switches plots
+.PHONY: typical test unit signoff netlists fit operating-point ladder-switches plots \
+	crossings mismatch startup-sweep
 
 # the whole macro at the typical corner
 typical:
@@ -37,3 +38,13 @@ plots:
 	$(PYTHON) scripts/plot_tempco.py
 	$(PYTHON) scripts/plot_startup.py
 	$(PYTHON) scripts/plot_loop.py
+
+# records too long for CI, written to doc/
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+mismatch:
+	$(PYTHON) scripts/mismatch.py
+
+startup-sweep:
+	$(PYTHON) scripts/startup_sweep.py

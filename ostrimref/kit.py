@@ -1,5 +1,6 @@
 """Model headers of the kit for the project's own scripts (fit, plots), outside signoff."""
 
+import math
 import os
 import tomllib
 from pathlib import Path
@@ -31,17 +32,48 @@ def combined() -> Path:
     return folder
 
 
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# passive corner words of the locked limits, as the kit's parameter and rescap files name them
+PASSIVES = {"typ": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}
+
+
 def header(name: str, temp=None, vdd=None, mismatch: bool = False, seed: int = 1) -> str:
-    """Model includes, temperature and supply of one corner, as plain .include lines.
+    """Model includes, temperature and supply of one corner of the locked limits."""
+    corner = corners()[name]
+    passives = corner.get("res", "typ"), corner.get("cap", "typ")
+    return condition_header(corner["process"], *passives,
+                            temp=corner["temp"] if temp is None else temp,
+                            vdd=corner["vdd"] if vdd is None else vdd,
+                            mismatch=mismatch, seed=seed)
+
+
+def condition_header(process: str, res: str, cap: str, temp: float, vdd: float,
+                     mismatch: bool = False, seed: int = 1) -> str:
+    """Model includes for a process and passive corner of the kit, at one temperature and supply.
 
     The sections of sky130.lib.spice are typed out as includes because a .lib call
-    costs about 12 s of parsing in every ngspice run.
+    costs about 12 s of parsing in every ngspice run. With mismatch on, the lines equal
+    the kit's PROCESS_mm section, and the seed picks the sample.
     """
-    corner = corners()[name]
-    process = corner["process"]
-    res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
-    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
-    rescap = {"nom": "typical", "high": "high", "low": "low"}
+    if process not in PROCESSES:
+        raise ValueError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    for part, word in (("res", res), ("cap", cap)):
+        if word not in PASSIVES:
+            raise ValueError(f"{part} corner {word!r} is not one of {', '.join(PASSIVES)}")
+    if (res == "typ") != (cap == "typ"):
+        raise ValueError(f"res {res!r} and cap {cap!r}: the kit moves the passives together, "
+                         "so both are typ or neither is")
+    for what, value in (("temperature", temp), ("supply", vdd)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{what} must be a finite number, got {value!r}")
+    if vdd <= 0:
+        raise ValueError(f"supply must be positive, got {vdd!r}")
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise ValueError(f"seed must be a positive integer, got {seed!r}")
+
+    res_file, res_rescap = PASSIVES[res]
+    cap_file, cap_rescap = PASSIVES[cap]
     models = combined()
     lines = [
         f".param MC_MM_SWITCH={int(mismatch)}",
@@ -52,8 +84,8 @@ def header(name: str, temp=None, vdd=None, mismatch: bool = False, seed: int = 1
     ]
     files = [
         f"continuous/parameters_fet_{process}.spice",
-        f"continuous/parameters_res_{res}.spice",
-        f"continuous/parameters_cap_{cap}.spice",
+        f"continuous/parameters_res_{res_file}.spice",
+        f"continuous/parameters_cap_{cap_file}.spice",
         "continuous/models_global.spice",
         "continuous/models_fet.spice",
         "continuous/models_bjt.spice",
@@ -62,8 +94,8 @@ def header(name: str, temp=None, vdd=None, mismatch: bool = False, seed: int = 1
         "continuous/models_capacitors.spice",
         f"corners/{process}.spice",
         f"corners/{process}/specialized_cells.spice",
-        f"rescap/res_{rescap[res]}__cap_{rescap[cap]}.spice",
-        f"rescap/res_{rescap[res]}__cap_{rescap[cap]}__lin.spice",
+        f"rescap/res_{res_rescap}__cap_{cap_rescap}.spice",
+        f"rescap/res_{res_rescap}__cap_{cap_rescap}__lin.spice",
     ]
     for file in files:
         path = models / file
@@ -72,8 +104,8 @@ def header(name: str, temp=None, vdd=None, mismatch: bool = False, seed: int = 1
         lines.append(f".include {path}")
     lines += [
         f".option seed={seed}",
-        f".temp {corner['temp'] if temp is None else temp}",
-        f".param vdd={corner['vdd'] if vdd is None else vdd}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
     ]
     return "\n".join(lines) + "\n"
 
