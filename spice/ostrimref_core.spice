@@ -34,7 +34,7 @@ xm3c m3e a m3d vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=1 ad=18.56 as=18.56 pd=12
 * current is eight times smaller, and puts only a narrow drain on pcas. Its gate
 * sits two diodes up, so M3c keeps about 0.7 V and M3k carries the rest.
 xm3k pcas hi2 m3e vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; W/L 1/2
-xmh hi2 pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; ID/16 for the two diodes
+xmh hi2 pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; W/L 1/10, 0.12 uA at 5.5 V for the two diodes
 xmh1 hi2 hi2 hi1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmh2 hi1 hi1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
