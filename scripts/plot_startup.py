@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot doc/startup.png: VREF and VDD through a 10 us supply ramp to 2.5 V at tt."""
+"""Plot doc/startup.png: VREF and VCORE through 10 us supply ramps to 2.5, 3.6 and 5.5 V at tt."""
 
 import sys
 from pathlib import Path
@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from ostrimref import kit, ladder, spice  # noqa: E402
 
-VDD = 2.5
+SUPPLIES = (2.5, 3.6, 5.5)
 
 DECK = """* ostrimref start-up from a 10 us ramp to {vdd} V
 {header}
@@ -28,7 +28,7 @@ xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 
 .control
 save v(vref) v(vdd_pin) v(xdut.vcore)
-tran 0.1u 120u 0 0.2u
+tran 10n 120u 0 10n
 set wr_singlescale
 wrdata startup.txt v(vdd_pin) v(xdut.vcore) v(vref)
 .endc
@@ -46,25 +46,26 @@ def trim_lines(code: int) -> str:
 
 
 def main() -> int:
-    folder = ROOT / "build" / "plots" / "startup"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.SPICEINIT)
-    deck = DECK.format(vdd=VDD, header=kit.header("tt", vdd=VDD), netlist=kit.netlist(),
-                       trims=trim_lines(ladder.NOMINAL_CODE))
-    spice.run(deck, folder, "startup")
-    time, vdd, vcore, vref = spice.read_table(folder / "startup.txt", 4)
-    microseconds = [t * 1e6 for t in time]
-
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    axis.plot(microseconds, vdd, label="VDD")
-    axis.plot(microseconds, vcore, label="VCORE")
-    axis.plot(microseconds, vref, label=f"VREF (code {ladder.NOMINAL_CODE})")
+    for vdd, colour in zip(SUPPLIES, ("tab:blue", "tab:orange", "tab:green")):
+        folder = ROOT / "build" / "plots" / f"startup_{vdd:g}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(kit.SPICEINIT)
+        deck = DECK.format(vdd=vdd, header=kit.header("tt", vdd=vdd), netlist=kit.netlist(),
+                           trims=trim_lines(ladder.NOMINAL_CODE))
+        spice.run(deck, folder, "startup")
+        time, _, vcore, vref = spice.read_table(folder / "startup.txt", 4)
+        microseconds = [t * 1e6 for t in time]
+        axis.plot(microseconds, vref, color=colour, label=f"VREF, ramp to {vdd:g} V")
+        axis.plot(microseconds, vcore, color=colour, linestyle=":", label=f"VCORE, {vdd:g} V")
+
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title("Start-up from a 10 us ramp to 2.5 V\nschematic, tt, 27 C, scripts/plot_startup.py",
-                   fontsize=10)
+    axis.set_ylim(0, 1.6)
+    axis.set_title(f"Start-up from 10 us supply ramps, code {ladder.NOMINAL_CODE}\n"
+                   "schematic, tt, 27 C, 10 ns step, scripts/plot_startup.py", fontsize=10)
     axis.grid(True, alpha=0.3)
-    axis.legend(loc="lower right")
+    axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "startup.png")
     return 0
