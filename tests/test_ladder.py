@@ -8,7 +8,8 @@ import pytest
 from ostrimref import ladder
 
 ROOT = Path(__file__).resolve().parents[1]
-GENERATED = ("spice/ostrimref_ladder.spice", "benches/codes.spice")
+GENERATED = ("spice/ostrimref_ladder.spice", "benches/codes.spice",
+             "layout/ostrimref_ladder_placement.tcl")
 
 
 # known answers, r = 101.9 / 4193.1 = 0.024302 units per switch
@@ -70,3 +71,35 @@ def test_netlist_structure():
     assert all(line[4] == "vss" for line in switches)
     assert not re.search(r"\bm\s*=", text)
     assert "code_nominal=41" in (ROOT / "benches/codes.spice").read_text()
+
+
+def placement_rows() -> list[str]:
+    text = (ROOT / "layout/ostrimref_ladder_placement.tcl").read_text()
+    return re.search(r"set placement \{([^}]*)\}", text)[1].split()
+
+
+def test_placement_counts():
+    units = "".join(placement_rows())
+    expected = {"T": ladder.TOP_UNITS, "F": ladder.FIXED_UNITS}
+    expected.update({str(index): count for index, count in enumerate(ladder.SEGMENT_UNITS)})
+    assert {name: units.count(name) for name in expected} == expected
+    assert set(units) == set(expected) | {"D"}
+
+
+def test_placement_common_centroid():
+    rows = placement_rows()
+    assert len({len(row) for row in rows}) == 1
+    centre = ((len(rows) - 1) / 2, (len(rows[0]) - 1) / 2)
+    for name in set("".join(rows)) - {"D"}:
+        places = [(row, column) for row, units in enumerate(rows)
+                  for column, unit in enumerate(units) if unit == name]
+        mean_row = sum(row for row, _ in places) / len(places)
+        mean_column = sum(column for _, column in places) / len(places)
+        assert (mean_row, mean_column) == pytest.approx(centre), name
+
+
+def test_placement_dummies_at_row_ends():
+    for row in placement_rows():
+        inner = row.strip("D")
+        assert "D" not in inner
+        assert row.startswith("D") and row.endswith("D")
