@@ -2,8 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/ostrimref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := accuracy tempco line psrr current startup loop trimrange
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: typical test unit signoff netlists fit operating-point ladder-switches plots
+.PHONY: typical test unit signoff layout layout-plots netlists fit operating-point ladder-switches plots
 
 # the whole macro at the typical corner
 typical:
@@ -14,10 +16,28 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Magic exits 0 after an error in its script and then waits for commands, so it reads
+# /dev/null, and the GDS is removed before the run and looked for after it.
+define magic_layout
+@mkdir -p build/layout
+@rm -f build/layout/$(1).gds
+$(MAGIC) layout/$(1).tcl < /dev/null > build/layout/$(1).log 2>&1
+@if grep -q "^Error" build/layout/$(1).log || [ ! -s build/layout/$(1).gds ]; then \
+	    grep "^Error" build/layout/$(1).log; echo "layout/$(1).tcl failed, see build/layout/$(1).log"; exit 1; fi
+endef
+
+# drawn leaves, written to build/layout
+layout:
+	$(call magic_layout,ostrimref_ladder)
+
+# Python with the klayout module
+layout-plots: layout
+	$(PYTHON_EXE) scripts/plot_layout.py ostrimref_ladder
 
 # generated netlists, committed beside their generators
 netlists:
