@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Command benches after trim (accuracy, tempco, line, psrr), run by signoff once per corner."""
 
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -14,40 +12,20 @@ from ostrimref import bench, spice  # noqa: E402
 BENCHES = ("accuracy", "tempco", "line", "psrr")
 
 
-def environment(name: str) -> str:
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise bench.BenchError(f"{name} is not set; this bench runs under signoff")
-    return value
-
-
-def number(name: str) -> float:
-    word = environment(name)
-    try:
-        value = float(word)
-    except ValueError:
-        raise bench.BenchError(f"{name} = {word!r} is not a number") from None
-    if not math.isfinite(value):
-        raise bench.BenchError(f"{name} = {word!r} is not finite")
-    return value
-
-
 def run(which: str):
-    header = Path(environment("SIGNOFF_HEADER"))
-    cells = Path(environment("SIGNOFF_NETLIST"))
-    for path in (header, cells):
-        if not path.is_file():
-            raise bench.BenchError(f"signoff gave {path}, which does not exist")
+    header = bench.signoff_file("SIGNOFF_HEADER")
+    cells = bench.signoff_file("SIGNOFF_NETLIST")
     setup = bench.Setup(header=header.read_text(), netlist=bench.signoff_netlist(cells),
-                        folder=Path(environment("SIGNOFF_DIR")))
+                        folder=Path(bench.signoff_setting("SIGNOFF_DIR")))
 
     if which == "accuracy":
         return bench.accuracy(setup)
     if which == "tempco":
-        return bench.tempco(setup, number("SIGNOFF_VDD"))
+        return bench.tempco(setup, bench.signoff_number("SIGNOFF_VDD"))
     if which == "line":
-        return bench.line(setup, number("SIGNOFF_TEMP"))
-    return bench.psrr(setup, number("SIGNOFF_TEMP"), number("SIGNOFF_VDD"))
+        return bench.line(setup, bench.signoff_number("SIGNOFF_TEMP"))
+    return bench.psrr(setup, bench.signoff_number("SIGNOFF_TEMP"),
+                      bench.signoff_number("SIGNOFF_VDD"))
 
 
 def main(argv) -> int:

@@ -1,6 +1,7 @@
 """Trimmed benches of ostrimref: deck text, the production trim and the figures after it."""
 
 import math
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -69,6 +70,32 @@ class Outcome:
     figures: dict
     trim: Trim
     points: tuple = ()
+
+
+def signoff_setting(name: str) -> str:
+    """A variable that signoff sets for a command bench."""
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise BenchError(f"{name} is not set; this bench runs under signoff")
+    return value
+
+
+def signoff_number(name: str) -> float:
+    word = signoff_setting(name)
+    try:
+        value = float(word)
+    except ValueError:
+        raise BenchError(f"{name} = {word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {word!r} is not finite")
+    return value
+
+
+def signoff_file(name: str) -> Path:
+    path = Path(signoff_setting(name))
+    if not path.is_file():
+        raise BenchError(f"signoff gave {name} = {path}, which does not exist")
+    return path
 
 
 def signoff_netlist(cells) -> str:

@@ -47,3 +47,30 @@ def psrr_db(ratio) -> float:
         raise ValueError(f"PSRR: ripple ratio {ratio!r} has no finite positive magnitude")
     return -20.0 * math.log10(magnitude)
 
+
+
+def law_errors_pct(gains: dict, law) -> dict:
+    """Error of each measured gain against law(code), in percent of the law's gain, by code."""
+    if not isinstance(gains, dict) or not gains:
+        raise ValueError("gain against the law: no measured gains")
+    errors = {}
+    for code, measured in gains.items():
+        try:
+            value = float(measured)
+        except (TypeError, ValueError):
+            raise ValueError(f"gain at code {code}: {measured!r} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"gain at code {code}: {measured!r} is not a finite positive gain")
+        errors[code] = 100.0 * (value / law(code) - 1.0)
+    return errors
+
+
+def worst_signed(values) -> float:
+    """The value farthest from zero, with its sign."""
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise ValueError("worst value: the values are not numbers") from None
+    if not values or not all(map(math.isfinite, values)):
+        raise ValueError("worst value: needs at least one finite value")
+    return max(values, key=abs)

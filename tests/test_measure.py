@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from ostrimref import measure
+from ostrimref import ladder, measure
 from ostrimref.bench import psrr_split
 
 
@@ -119,3 +119,48 @@ def test_split_scales_with_the_supply_ripple():
 def test_split_without_ripple():
     with pytest.raises(ValueError):
         psrr_split(vref=0.01, vtap=0.01, vdd=0.0, gain=1.3)
+
+
+# ladder gain against its law
+def flat_law(code: int) -> float:
+    return 1.25
+
+
+@pytest.mark.parametrize("gain, expected", [(1.2525, 0.2), (1.2475, -0.2), (1.25, 0.0)])
+def test_law_error_known_answer(gain, expected):
+    assert measure.law_errors_pct({0: gain}, flat_law)[0] == pytest.approx(expected, abs=1e-9)
+
+
+def test_law_error_takes_each_code_from_the_law():
+    errors = measure.law_errors_pct({0: 1.208, 63: 1.418371 * 1.001}, ladder.gain)
+    assert errors[0] == pytest.approx(0.0, abs=1e-4)
+    assert errors[63] == pytest.approx(0.1, abs=1e-4)
+
+
+@pytest.mark.parametrize("gains", [{}, None, [1.2], {0: math.nan}, {0: math.inf}, {0: -1.25},
+                                   {0: 0.0}, {0: "abc"}, {0: None}])
+def test_law_error_garbled(gains):
+    with pytest.raises(ValueError):
+        measure.law_errors_pct(gains, flat_law)
+
+
+def test_law_error_code_outside_the_law():
+    with pytest.raises(ValueError):
+        measure.law_errors_pct({64: 1.4}, ladder.gain)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.05, -0.08], -0.08),
+    ([-0.08, 0.05], -0.08),
+    ([0.08, -0.05], 0.08),
+    ([-0.05, 0.08], 0.08),
+    ([0.03], 0.03),
+])
+def test_worst_signed_either_order(values, expected):
+    assert measure.worst_signed(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [math.nan, 0.1], [None], ["abc"], None])
+def test_worst_signed_garbled(values):
+    with pytest.raises(ValueError):
+        measure.worst_signed(values)

@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -176,3 +177,58 @@ def test_started_point_passes():
 def test_implausible_point_refused(changes):
     with pytest.raises(bench.BenchError):
         bench.check_point(point(**changes), "tempco")
+
+
+# settings that signoff passes to a command bench
+def test_signoff_number(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", " 2.5 ")
+    assert bench.signoff_number("SIGNOFF_VDD") == 2.5
+
+
+@pytest.mark.parametrize("word", ["", "  ", "abc", "nan", "inf"])
+def test_signoff_number_garbled(monkeypatch, word):
+    monkeypatch.setenv("SIGNOFF_VDD", word)
+    with pytest.raises(bench.BenchError):
+        bench.signoff_number("SIGNOFF_VDD")
+
+
+def test_signoff_setting_missing(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.signoff_setting("SIGNOFF_DIR")
+
+
+def test_signoff_file(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(bench.BenchError):
+        bench.signoff_file("SIGNOFF_HEADER")
+    header.write_text("* nokit corner\n")
+    assert bench.signoff_file("SIGNOFF_HEADER") == header
+
+
+# deck of the ladder bench
+def ladder_gain_bench():
+    spec = importlib.util.spec_from_file_location(
+        "ladder_gain", Path(__file__).resolve().parents[1] / "benches" / "ladder_gain.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("code, levels", [(0, ("0",) * 6), (63, ("2.5",) * 6),
+                                          (5, ("2.5", "0", "2.5", "0", "0", "0"))])
+def test_ladder_deck_trim_pins(code, levels):
+    deck = ladder_gain_bench().deck(Path("header.spice"), Path("cells.spice"), code, 2.5)
+    lines = deck.splitlines()
+    assert [line for line in lines if line.startswith("vtrim")] == [
+        f"vtrim{bit} t{bit} 0 {level}" for bit, level in enumerate(levels)]
+    assert "vout vref 0 1.2" in lines
+    assert "xdut vref fb 0 t0 t1 t2 t3 t4 t5 ostrimref_ladder" in lines
+    assert ".include header.spice" in lines and ".include cells.spice" in lines
+
+
+def test_ladder_bench_outside_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert ladder_gain_bench().main() == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
