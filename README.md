@@ -56,7 +56,7 @@ doc/design_notes.rst the design failures met along the way.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from
+Every figure below comes from the schematics, before the ladder was drawn, from
 `signoff run signoff/ostrimref.toml` in `make test` at commit 529c6eb (the figures are in
 build/signoff/ostrimref/spec/values.csv after a run). The benches that
 report a row after trim first trim the part at 27 °C and 3.6 V with the code pick of
@@ -92,6 +92,35 @@ Plots, each made by the script named in its title at tt on the schematic:
 doc/vref_temperature.png (trimmed VREF against temperature), doc/startup.png (start-up from
 the supply ramp) and doc/loop_gain.png (loop gain and phase at codes 0 and 63).
 
+## Layout
+
+The trim ladder is drawn by layout/ostrimref_ladder.tcl in batch Magic, and `make layout`
+writes it to build/layout/ostrimref_ladder.gds. The script places the kit's res_high_po_1p41
+and nfet_g5v0d10v5 generators from the placement table layout/ostrimref_ladder_placement.tcl,
+which scripts/gen_ladder.py writes from the unit counts, and wires them on metal 1 and 2.
+The 151 units and 8 dummies stand in three rows of 53. Each row is mirror-symmetric and the
+two outer rows are equal, so Rtop, the fixed Rbot and every segment have their centroid at the
+centre of the array, and a linear gradient leaves G unchanged at every code. The six switches
+sit in a row at the VSS end. A p+ ring to VSS surrounds the whole ladder, with tap strips
+between the resistor rows, and one thick-oxide marker covers the cell.
+doc/ostrimref_ladder_layout.png shows it (scripts/plot_layout.py, `make layout-plots`).
+
+The ladder's own figures come from `signoff run signoff/ostrimref_ladder.toml` at commit
+9e29824, on the extracted layout. That run ends in SIGNOFF PASS.
+
+| Item | Result |
+|---|---|
+| Size | 124.4 × 122.6 µm, 15,253 µm² |
+| DRC, KLayout deck and Magic | no violation |
+| LVS | 157 devices and 9 ports match, dummies dropped |
+| Wiring capacitance | 627 fF in all, 13 fF on fb, 30 to 47 fF on each tap |
+| G against the law at codes 0 and 63, limit ±0.1% | +0.0006% at tt, +0.0023% at slow_cold, −0.011% at fast_hot |
+
+With the extracted ladder in the whole macro (`signoff sim signoff/ostrimref.toml BENCH
+--corner tt` at commit f51fc37), VREF after trim is 1.20130 V at code 42, the same to six
+digits as with the ladder's schematic. The worst trim spare of the 16 samples is 7.11%,
+against 7.05% with the schematic, and the phase margin is 67.1°.
+
 ## Use
 
 Two commands do all the set-up and checking on a machine with the tools below:
@@ -103,8 +132,10 @@ make test       # the unit tests, then signoff run on each configuration in sign
 
 `.ci/run` installs the Python packages of requirements.txt (and make and patch where they are
 missing) and then runs `make test`. Other targets: `make netlists` rewrites the generated
-netlists, `make fit` the core fit, `make operating-point` the operating-point report, and
-`make plots` the three plots.
+netlists, `make fit` the core fit, `make operating-point` the operating-point report,
+`make plots` the three plots, `make layout` the drawn leaves (which `make test` builds before
+sign-off) and `make layout-plots` their pictures, with $PYTHON_EXE as a Python that has the
+klayout module.
 
 ## Tools
 
@@ -114,3 +145,5 @@ netlists, `make fit` the core fit, `make operating-point` the operating-point re
 | ngspice 45 | every simulation, one thread per run |
 | SKY130A under $PDK_ROOT | device models (sky130_fd_pr) |
 | Python 3.11 with NumPy, Matplotlib and pytest | trim law, benches, fit, plots and tests |
+| Magic 8.3 with the kit's magicrc | layout scripts, run in batch |
+| KLayout's Python module | layout pictures |
