@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 PYTHON_EXE ?= python3
 
 .PHONY: typical test unit signoff layout layout-plots netlists fit operating-point \
-	ladder-switches plots crossings mismatch startup-sweep
+	ladder-switches plots crossings mismatch startup-sweep tempco-split
 
 # the whole macro at the typical corner
 typical:
@@ -68,3 +68,6 @@ mismatch:
 
 startup-sweep:
 	$(PYTHON) scripts/startup_sweep.py
+
+tempco-split:
+	$(PYTHON) scripts/tempco_split.py

@@ -391,7 +391,7 @@ def write(rows, misses, trim_range, revision, elapsed, simulated, count) -> None
         "-------",
         "",
     ]
-    header = (f"{'corner':10} {'case':30} {'step':5} {'phase':15} {'VREF (V)':>9} "
+    header = (f"{'corner':10} {'case':40} {'step':5} {'phase':15} {'VREF (V)':>9} "
               f"{'p-p (mV)':>9} {'VCORE p-p':>10} {'ID*R (mV)':>9} {'start-up':>9} "
               f"{'peak (V)':>8} {'overshoot':>9}  result")
     lines += [header, "-" * len(header)]
@@ -400,7 +400,7 @@ def write(rows, misses, trim_range, revision, elapsed, simulated, count) -> None
         if figures.peak_v is not None and figures.settled:
             overshoot = records.overshoot_pct(figures.peak_v, figures.vref_v)
         lines.append(
-            f"{corner:10} {case.about[:30]:30} {step:5} {figures.phase.label:15} "
+            f"{corner:10} {case.about[:40]:40} {step:5} {figures.phase.label:15} "
             f"{figures.vref_v:9.5f} {figures.vref_pp_v * 1e3:9.4g} "
             f"{figures.vcore_pp_v * 1e3:10.4g} {figures.drop_v * 1e3:9.2f} "
             f"{number(figures.startup_s, 1e6, 1):>9} {number(figures.peak_v, 1, 3):>8} "
