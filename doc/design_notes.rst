@@ -1,10 +1,10 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut, with its cause and the fix
-that is now in the netlists. Every figure comes from the schematic at the corner named. The
-figures of the failed variants come from exploratory runs whose decks were not kept. The
-figures of the design as it stands name the bench or script that gives them.
+Each entry is a design failure met while building the macro, with its cause and the fix that
+is now in the netlists. Every figure comes from the schematic at the corner named. The figures
+of the failed variants come from exploratory runs whose decks were not kept. The figures of the
+design as it stands name the bench or script that gives them.
 
 Core
 ----
@@ -25,8 +25,42 @@ Impact ionization in the PMOS cascodes
    VSD = 4 V, which moved VCORE with the supply. The cascodes are now W/L 16/8, where the
    excess is 0.3%.
 
+Impact ionization in the M3 cascode
+   At 5.5 V the 64/1 cascode held 3.8 V and passed 1.06% of its current to the substrate
+   (tt, 27 °C). That current leaves through the body, so the PMOS mirror copied it into the
+   VCORE branch, and VREF rose 4.2 mV/V above 4.5 V. A second cascode, M3k (W/L 4/8), now
+   sits above M3c with its gate two diode drops up (hi2, 1.9 to 2.4 V), so M3c keeps 0.6 to
+   0.9 V and M3k takes the rest at L = 8 µm. Its substrate current is 0.11% of ID at 27 °C
+   and 0.10% at -40 °C (doc/operating_point.txt). Its narrow drain adds only a few fF to
+   pcas, where a single 512/8 cascode would have put about 0.29 pF. Line regulation at tt
+   fell from 2.07 to 0.62 mV/V (line bench, ``make typical``).
+
+M3k gate on vcore
+   Our first M3k took its gate from vcore. The core then found a second state at
+   vcore = 0.83 V with ID at 0.14 µA, and because that lies above the start-up's sense
+   threshold the kick stayed off. The two-diode stack biased from pgate does not have this
+   state.
+
 Start-up leg
 ------------
+
+Limit cycle of the kick and the core
+   With a 1/1 kick device on kg, start-up at a 10 ns maximum step never settled at 3.6 V
+   and 5.5 V. VCORE burst to 3.2 V every 2.51 µs, and steps of 0.1 µs or more hid it. The
+   strong kick threw VCORE to 3.2 V and M2 pulled node b (M3's gates, about 2.7 pF) low, so
+   M3 turned off. The core current collapsed while the 1.57 pF cap on VTAP held VCORE near
+   0.8 V, and once VCORE fell below the sense threshold (about 0.75 V) the kick fired again.
+   The kick is now a 10/4 mirror of a 1/4 diode that carries the pull-up's current, so it
+   can give at most ten times that current and cannot throw VCORE far past its final
+   value. doc/startup_sweep.txt (``make startup-sweep``) shows every ramp, dip and
+   pull-down at tt, slow_cold and fast_hot settling at 10 ns and at 5 ns, with the same
+   final VREF. The benches that decide a started state now step at 10 ns (start-up) and
+   20 ns (current and the trimmed benches).
+
+Kick sensed on pgate
+   A variant that released the kick on a PMOS copy of the core current, on pgate, sensed
+   the kick's own current. The core stayed at vcore = 0.19 V, because the tap's 5.9 MΩ
+   took the small kick current and the core never reached its own loop gain.
 
 Pull-up outran the sense device at 5.5 V
    With the pull-up gates on vss, the kick gate stayed high once the core had started at
@@ -61,6 +95,20 @@ Untrimmed window counted twice
 Amplifier
 ---------
 
+VREF followed VDD during the supply ramp
+   Until the core's current reaches the amplifier, the first stage leaves x floating low
+   and M6 pulls VREF up with VDD. On a 10 µs ramp to 2.5 V VREF peaked at 1.36 V, 13%
+   over its final value, and on faster-rising ramps it reached 1.5 to 3.4 V. A hold now
+   drives x to VDD while no bias flows: a W/L 20/1 copy of the bias pulls hn down against
+   a weak pull-up, and an inverter on hn turns on a 2/1 PMOS from x to VDD. Three pull-up
+   devices in series were too strong at 5.5 V (up to 2.2 µA against a 0.5 µA copy), so the
+   hold never let go and VREF stayed at 0 V. Six in series were too slow to follow the
+   ramp at 5.5 V, and VREF peaked at 1.42 V at fast_hot. A 52 fF MIM from hn to VDD now
+   carries hn up with the ramp. The startup bench prints the peak, which is at most 1.5%
+   over the final VREF on 10 µs ramps to 2.5, 3.6 and 5.5 V at every corner. After a
+   50 µs dip to 1 V the bias copy is still on when the supply returns, so VREF overshoots
+   by up to 12% (doc/startup_sweep.txt).
+
 Unity gain too low at slow_cold
    The first cut reached only 432 kHz at slow_cold, code 63. VTAP comes from a 0.8 MΩ tap,
    and the input pair's gate-source capacitance dragged inp and the tail along with inn
@@ -85,10 +133,16 @@ Offset of the first mirror
 Open observations
 -----------------
 
-The tempco at fast_hot is 53.8 ppm/°C against 16.2 at tt. At 5.5 V VREF rises steadily, by
-about 11 mV from -40 to 125 °C, instead of the curved law of tt. The cause is not found yet.
-M3c holds about 3.9 V from drain to source at 5.5 V, and its impact ionization is a
-candidate.
+The tempco at fast_hot is set by the resistor corner, not by the MOS corner or the supply.
+The tempco bench after trim gives 49.2 ppm/°C at fast_hot and 3.6 V, 53.4 at fast_hot and
+5.5 V, and 18.7 at tt and 5.5 V, against 16.2 at tt and 3.6 V (``signoff sim
+signoff/ostrimref.toml tempco --corner fast_hot --at vdd=3.6``, and likewise for the
+others). doc/tempco_split.txt (``make tempco-split``, untrimmed, code 41) takes the corner
+apart. The ff MOS card with typical resistors gives 9.0 ppm/°C, and the tt MOS card with the
+low resistor card gives 63.9. The low card has 15% less sheet resistance. ID·R is set by
+n·VT·ln(K3/K2) and does not move, so ID rises by 17% and VGS's slope becomes less negative,
+while the PTAT term ID·R1 keeps its slope. VCORE then rises with temperature. A single-temperature trim
+cannot remove a slope. The second-temperature trim of R1/R can.
 
 The PSRR row has 0.9 dB of margin at slow_cold, where the loop gain at 10 kHz is 33.4 dB.
 The stretch row needs about three times the unity-gain frequency and a core share below
