@@ -3,7 +3,7 @@ CONFIG := signoff/ostrimref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := accuracy tempco line psrr current startup loop trimrange
 
-.PHONY: typical test unit signoff netlists fit operating-point ladder-switches plots
+.PHONY: typical test unit signoff netlists fit operating-point ladder-switches plots psrr-sweep
 
 # the whole macro at the typical corner
 typical:
@@ -32,6 +32,11 @@ ladder-switches:
 
 operating-point:
 	$(PYTHON) scripts/operating_point.py > doc/operating_point.txt
+
+# PSRR from 10 Hz to 10 MHz at tt after trim, and doc/psrr.png
+psrr-sweep:
+	$(PYTHON) scripts/psrr_sweep.py > build/psrr_sweep.txt
+	mv build/psrr_sweep.txt doc/psrr_sweep.txt
 
 plots:
 	$(PYTHON) scripts/plot_tempco.py

@@ -24,6 +24,8 @@ WINDOW_START = 500e-6
 TEMPERATURES = tuple(range(-40, 126, 5))
 SUPPLIES = tuple(round(2.5 + 0.25 * step, 2) for step in range(13))
 PSRR_FREQUENCY = 10e3
+PSRR_SWEEP_HZ = (10.0, 10e6)
+PSRR_POINTS_PER_DECADE = 10
 
 # limits of a started part
 VREF_TOLERANCE = 0.10
@@ -165,6 +167,35 @@ print vref_re vref_im vtap_re vtap_im vdd_re vdd_im
 """
 
 
+def ac_sweep_deck(setup: Setup, code: int, temp: float, vdd: float, table: str,
+                  start: float = PSRR_SWEEP_HZ[0], stop: float = PSRR_SWEEP_HZ[1],
+                  points: int = PSRR_POINTS_PER_DECADE) -> str:
+    """Operating point, then supply ripple swept by decades, written as a table of real and
+    imaginary parts of VREF and of the supply pin."""
+    if not 0 < start < stop or points < 1:
+        raise BenchError(f"AC sweep from {start:g} to {stop:g} Hz at {points} points a decade "
+                         "is empty")
+    circuit = _circuit(setup, code, temp, vdd, "vsupply vsup 0 dc {vdd} ac 1",
+                       f"supply ripple from {start:g} to {stop:g} Hz")
+    return circuit + f"""
+.control
+set wr_singlescale
+save v(vref) v(vdd_pin) v(xdut.xcore.a) v(xdut.xcore.b)
+op
+let op_vref_v = v(vref)
+let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
+print op_vref_v op_core_drop_v
+ac dec {points} {start:g} {stop:g}
+let vref_re = real(v(vref))
+let vref_im = imag(v(vref))
+let vdd_re = real(v(vdd_pin))
+let vdd_im = imag(v(vdd_pin))
+wrdata {table} vref_re vref_im vdd_re vdd_im
+.endc
+.end
+"""
+
+
 def check_point(point: Point, what: str) -> None:
     """Raise unless the point is a started part settled near 1.2 V with its core current flowing."""
     where = f"{what} at code {point.code}, {point.temp:g} C, {point.vdd:g} V"
@@ -250,6 +281,18 @@ def psrr_split(vref: complex, vtap: complex, vdd: complex, gain: float) -> dict:
             "psrr_amp_10k_db": measure.psrr_db(output - core)}
 
 
+def _operating_point(values: dict, started: Point, what: str) -> Point:
+    """The AC run's operating point, refused unless it is the started state."""
+    operating = Point(code=started.code, temp=started.temp, vdd=started.vdd,
+                      vref_v=values["op_vref_v"], core_drop_v=values["op_core_drop_v"])
+    check_point(operating, f"{what} operating point")
+    if abs(operating.vref_v - started.vref_v) > OP_AGREEMENT_V:
+        raise BenchError(f"{what}: the AC operating point has VREF {operating.vref_v:.5f} V "
+                         f"against {started.vref_v:.5f} V after the supply ramp, so it is not "
+                         "the started state")
+    return operating
+
+
 def psrr(setup: Setup, temp: float, vdd: float) -> Outcome:
     trimmed = trim(setup)
 
@@ -260,16 +303,37 @@ def psrr(setup: Setup, temp: float, vdd: float) -> Outcome:
     names = ("op_vref_v", "op_core_drop_v", "vref_re", "vref_im", "vtap_re", "vtap_im",
              "vdd_re", "vdd_im")
     values = spice.read_values(log, names)
-    operating = Point(code=trimmed.code, temp=temp, vdd=vdd, vref_v=values["op_vref_v"],
-                      core_drop_v=values["op_core_drop_v"])
-    check_point(operating, "psrr operating point")
-    if abs(operating.vref_v - started.vref_v) > OP_AGREEMENT_V:
-        raise BenchError(f"psrr: the AC operating point has VREF {operating.vref_v:.5f} V against "
-                         f"{started.vref_v:.5f} V after the supply ramp, so it is not the "
-                         "started state")
+    operating = _operating_point(values, started, "psrr")
 
     figures = psrr_split(complex(values["vref_re"], values["vref_im"]),
                          complex(values["vtap_re"], values["vtap_im"]),
                          complex(values["vdd_re"], values["vdd_im"]),
                          ladder.gain(trimmed.code))
     return Outcome(_finite(figures), trimmed, (started, operating))
+
+
+@dataclass(frozen=True)
+class PsrrCurve:
+    trim: Trim
+    frequency_hz: tuple
+    psrr_db: tuple
+
+
+def psrr_sweep(setup: Setup, temp: float, vdd: float, start: float = PSRR_SWEEP_HZ[0],
+               stop: float = PSRR_SWEEP_HZ[1], points: int = PSRR_POINTS_PER_DECADE) -> PsrrCurve:
+    """PSRR against frequency after trim, from the same started state as the psrr bench."""
+    trimmed = trim(setup)
+    started = transient_point(setup, trimmed.code, temp, vdd, "psrr_started")
+
+    table = "psrr_sweep.txt"
+    stale = setup.folder / table
+    if stale.exists():
+        stale.unlink()
+    log = spice.run(ac_sweep_deck(setup, trimmed.code, temp, vdd, table, start, stop, points),
+                    setup.folder, "psrr_sweep")
+    _operating_point(spice.read_values(log, ("op_vref_v", "op_core_drop_v")), started,
+                     "psrr sweep")
+
+    frequency, vref_re, vref_im, vdd_re, vdd_im = spice.read_table(stale, 5)
+    curve = measure.psrr_curve_db(frequency, vref_re, vref_im, vdd_re, vdd_im)
+    return PsrrCurve(trim=trimmed, frequency_hz=tuple(frequency), psrr_db=tuple(curve))

@@ -47,3 +47,26 @@ def psrr_db(ratio) -> float:
         raise ValueError(f"PSRR: ripple ratio {ratio!r} has no finite positive magnitude")
     return -20.0 * math.log10(magnitude)
 
+
+
+def psrr_curve_db(frequency, output_re, output_im, supply_re, supply_im) -> list:
+    """PSRR in dB at each frequency of a rising sweep, from the complex output and supply ripple."""
+    try:
+        columns = [np.asarray(column, dtype=float)
+                   for column in (frequency, output_re, output_im, supply_re, supply_im)]
+    except (TypeError, ValueError):
+        raise ValueError("PSRR sweep: a column is not numbers") from None
+    frequency = columns[0]
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise ValueError("PSRR sweep: needs a 1-D sweep of at least two frequencies")
+    if any(column.shape != frequency.shape for column in columns):
+        raise ValueError("PSRR sweep: the columns differ in length")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise ValueError("PSRR sweep: a column holds a NaN or infinity")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("PSRR sweep: frequencies must be positive and rising")
+    output = columns[1] + 1j * columns[2]
+    supply = columns[3] + 1j * columns[4]
+    if np.any(supply == 0):
+        raise ValueError("PSRR sweep: no ripple on the supply at some frequency")
+    return [psrr_db(complex(ratio)) for ratio in output / supply]

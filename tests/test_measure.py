@@ -119,3 +119,40 @@ def test_split_scales_with_the_supply_ripple():
 def test_split_without_ripple():
     with pytest.raises(ValueError):
         psrr_split(vref=0.01, vtap=0.01, vdd=0.0, gain=1.3)
+
+
+# PSRR against frequency
+def test_psrr_curve_known_answers():
+    curve = measure.psrr_curve_db([10.0, 1e3, 1e5], [0.001, 0.0, -0.05], [0.0, 0.01, 0.0],
+                                  [1.0, 1.0, 0.5], [0.0, 0.0, 0.0])
+    assert curve == pytest.approx([60.0, 40.0, 20.0], abs=1e-9)
+
+
+def test_psrr_curve_complex_supply():
+    # ripple of 2j on the supply and 0.02 in phase with it on the output
+    curve = measure.psrr_curve_db([1e3, 1e4], [0.0, 0.006], [0.02, 0.008], [0.0, 0.0], [2.0, 1.0])
+    assert curve == pytest.approx([40.0, 40.0], abs=1e-9)
+
+
+def test_psrr_curve_keeps_the_order_of_the_sweep():
+    rising = measure.psrr_curve_db([1e3, 1e4], [0.01, 0.1], [0, 0], [1, 1], [0, 0])
+    falling = measure.psrr_curve_db([1e3, 1e4], [0.1, 0.01], [0, 0], [1, 1], [0, 0])
+    assert rising == pytest.approx([40.0, 20.0])
+    assert falling == pytest.approx([20.0, 40.0])
+
+
+@pytest.mark.parametrize("columns", [
+    ([1e3], [0.01], [0], [1], [0]),
+    ([1e3, 1e4], [0.01], [0, 0], [1, 1], [0, 0]),
+    ([1e3, 1e4], [0.01, math.nan], [0, 0], [1, 1], [0, 0]),
+    ([1e3, 1e4], [0.01, 0.01], [0, 0], [1, math.inf], [0, 0]),
+    ([1e4, 1e3], [0.01, 0.01], [0, 0], [1, 1], [0, 0]),
+    ([0, 1e3], [0.01, 0.01], [0, 0], [1, 1], [0, 0]),
+    ([1e3, 1e4], [0.01, 0.01], [0, 0], [1, 0], [0, 0]),
+    ([1e3, 1e4], [0.01, 0.0], [0, 0.0], [1, 1], [0, 0]),
+    ([1e3, 1e4], ["0.01", "volts"], [0, 0], [1, 1], [0, 0]),
+    (None, None, None, None, None),
+])
+def test_psrr_curve_garbled(columns):
+    with pytest.raises(ValueError):
+        measure.psrr_curve_db(*columns)

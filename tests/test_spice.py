@@ -149,6 +149,21 @@ def test_ac_deck_ripples_the_supply_source():
     assert "etrim5 trim5_drive 0 vsup 0 1" in lines
 
 
+def test_ac_sweep_deck_writes_its_table():
+    lines = bench.ac_sweep_deck(SETUP, 42, 27, 3.6, "psrr_sweep.txt").splitlines()
+    assert "vsupply vsup 0 dc {vdd} ac 1" in lines
+    assert "ac dec 10 10 1e+07" in lines
+    assert "wrdata psrr_sweep.txt vref_re vref_im vdd_re vdd_im" in lines
+    assert lines.index("set wr_singlescale") < lines.index("ac dec 10 10 1e+07")
+    assert "etrim1 trim1_drive 0 vsup 0 1" in lines
+
+
+@pytest.mark.parametrize("start, stop, points", [(0, 1e6, 10), (1e6, 10, 10), (10, 1e6, 0)])
+def test_ac_sweep_deck_refuses_an_empty_sweep(start, stop, points):
+    with pytest.raises(bench.BenchError):
+        bench.ac_sweep_deck(SETUP, 41, 27, 3.6, "psrr_sweep.txt", start, stop, points)
+
+
 def test_signoff_netlist_adds_the_top_cell():
     text = bench.signoff_netlist("/tmp/cells.spice")
     assert text.splitlines() == [".include /tmp/cells.spice", f".include {bench.TOP_CELL}"]
