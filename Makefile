@@ -35,6 +35,7 @@ operating-point:
 
 # PSRR from 10 Hz to 10 MHz at tt after trim, and doc/psrr.png
 psrr-sweep:
+	mkdir -p build
 	$(PYTHON) scripts/psrr_sweep.py > build/psrr_sweep.txt
 	mv build/psrr_sweep.txt doc/psrr_sweep.txt
 
