@@ -75,7 +75,7 @@ xrz_5 rz_5 rz_6 vss sky130_fd_pr__res_high_po_0p69 l=30
 xrz_6 rz_6 rz_7 vss sky130_fd_pr__res_high_po_0p69 l=30
 xrz_7 rz_7 rz_8 vss sky130_fd_pr__res_high_po_0p69 l=30
 xrz_8 rz_8 nc vss sky130_fd_pr__res_high_po_0p69 l=30
-xcc nc out sky130_fd_pr__cap_mim_m3_1 w=32 l=32  ; 2.05 pF, 61 deg at fast_hot, code 0
+xcc nc out sky130_fd_pr__cap_mim_m3_1 w=32 l=32  ; 2.05 pF, 64 deg at fast_hot, code 0
 
 * supply share of Cc, returned through the mirror
 * Above the dominant pole x follows VDD, and Cc draws jwCc*vdd from x. Cg draws the
