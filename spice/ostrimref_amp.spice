@@ -65,7 +65,7 @@ xm7_7 out nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.5
 
 * compensation, Rz from the core's resistor unit
 * The zero sits near the loop's unity gain, below p2, to win back the phase that
-* the input pair's 0.75 pF a side and the cascodes cost at fb.
+* the input pair's 0.75 pF a side costs at fb and that the cascodes and Cg cost inside.
 xrz_0 x rz_1 vss sky130_fd_pr__res_high_po_0p69 l=30  ; nine units, 131 kohm puts the zero near 0.6 MHz
 xrz_1 rz_1 rz_2 vss sky130_fd_pr__res_high_po_0p69 l=30
 xrz_2 rz_2 rz_3 vss sky130_fd_pr__res_high_po_0p69 l=30
