@@ -90,7 +90,9 @@ core at tt.
 
 Plots, each made by the script named in its title at tt on the schematic:
 doc/vref_temperature.png (trimmed VREF against temperature), doc/startup.png (start-up from
-the supply ramp) and doc/loop_gain.png (loop gain and phase at codes 0 and 63).
+the supply ramp), doc/loop_gain.png (loop gain and phase at codes 0 and 63) and doc/psrr.png
+(PSRR after trim from 10 Hz to 10 MHz, whose figures scripts/psrr_sweep.py writes to
+doc/psrr_sweep.txt).
 
 ## Use
 
@@ -103,8 +105,8 @@ make test       # the unit tests, then signoff run on each configuration in sign
 
 `.ci/run` installs the Python packages of requirements.txt (and make and patch where they are
 missing) and then runs `make test`. Other targets: `make netlists` rewrites the generated
-netlists, `make fit` the core fit, `make operating-point` the operating-point report, and
-`make plots` the three plots.
+netlists, `make fit` the core fit, `make operating-point` the operating-point report,
+`make plots` the three plots, and `make psrr-sweep` the PSRR table and its plot.
 
 ## Tools
 
