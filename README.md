@@ -57,7 +57,7 @@ doc/design_notes.rst the design failures met along the way.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from
-`signoff run signoff/ostrimref.toml` in `make test` at commit 529c6eb (the figures are in
+`signoff run signoff/ostrimref.toml` at commit a653439 (the figures are in
 build/signoff/ostrimref/spec/values.csv after a run). The benches that
 report a row after trim first trim the part at 27 °C and 3.6 V with the code pick of
 ostrimref/trim.py. The accuracy and trim-range rows are taken at 27 °C and 3.6 V at each
@@ -66,22 +66,23 @@ temperature.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| VREF after trim (V) | 1.1952 to 1.2048 | 1.19886 (code 41) | 1.19978 (code 39) | 1.19992 (code 43) | accuracy |
-| VREF untrimmed, code 41 (V) | | 1.1989 | 1.2065 | 1.1932 | accuracy |
-| Tempco, box, -40 to 125 °C (ppm/°C) | 200 (stretch 100) | 16.2 | 14.2 | 53.8 | tempco |
-| Line regulation, 2.5 to 5.5 V (mV/V) | 8 | 2.07 | 2.29 | 2.19 | line |
-| PSRR at 10 kHz (dB) | 30 (stretch 40) | 32.9 | 30.9 | 33.8 | psrr |
-| PSRR, core's share / amplifier's share (dB) | | 41.3 / 36.9 | 39.8 / 34.6 | 38.8 / 39.4 | psrr |
-| Supply current at code 63 (µA) | 16, tt only | 11.45 | | | current |
-| Start-up after a 10 µs ramp to 2.5 V (µs) | 200 | 24.7 | 29.6 | 21.3 | startup |
-| Phase margin, worse of codes 0 and 63 (°) | 55 | 68.6 | 73.5 | 63.4 | loop |
-| Loop unity-gain frequency, lower code (MHz) | | 0.68 | 0.52 | 0.87 | loop |
-| Trim spare, worst of 16 mismatch samples (%) | 1 | 7.26 | 6.66 | 6.97 | trimrange |
+| VREF after trim (V) | 1.1952 to 1.2048 | 1.20142 (code 42) | 1.19872 (code 39) | 1.19922 (code 43) | accuracy |
+| VREF untrimmed, code 41 (V) | | 1.1980 | 1.2054 | 1.1925 | accuracy |
+| Tempco, box, -40 to 125 °C (ppm/°C) | 200 (stretch 100) | 16.5 | 14.2 | 50.9 | tempco |
+| Line regulation, 2.5 to 5.5 V (mV/V) | 8 | 0.42 | 0.46 | 0.52 | line |
+| PSRR at 10 kHz (dB) | 30 (stretch 40) | 47.7 | 42.3 | 47.6 | psrr |
+| PSRR, core's share / amplifier's share (dB) | | 49.4 / 62.4 | 43.3 / 61.2 | 49.0 / 63.5 | psrr |
+| Supply current at code 63 (µA) | 16, tt only | 12.35 | | | current |
+| Start-up after a 10 µs ramp to 2.5 V (µs) | 200 | 33.7 | 42.6 | 26.8 | startup |
+| Phase margin, worse of codes 0 and 63 (°) | 55 | 67.6 | 70.2 | 63.6 | loop |
+| Loop unity-gain frequency, lower code (MHz) | | 0.48 | 0.36 | 0.60 | loop |
+| Trim spare, worst of 16 mismatch samples (%) | 1 | 6.92 | 6.60 | 6.46 | trimrange |
 | Model against transistors (mV) | 1.5 | not built | not built | not built | model |
 
-Every binding row is met on the schematic at every corner. The PSRR stretch row (40 dB) is
-missed at every corner, and the PSRR row has only 0.9 dB of margin at slow_cold, where the
-amplifier's share dominates. The model row has no bench yet. signoff/pending lists every row
+Every binding row is met on the schematic at every corner, and so are both stretch rows.
+The PSRR stretch row has 2.3 dB to spare at slow_cold, where the core's share through pgate
+now dominates. The capacitance that drawing the core adds at pgate and pcas comes off that
+margin first. The model row has no bench yet. signoff/pending lists every row
 and part that is not met or not built.
 
 doc/operating_point.txt (scripts/operating_point.py) gives VCORE, VTAP, ID, VREF and the
