@@ -24,7 +24,7 @@ xm2_0 n2 inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.
 xm2_1 n2 inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
 
 * lower cascodes
-* Their gates sit on the quiet ibias, so the pair's drains stay near 0.45 V at every
+* Their gates sit on the quiet ibias, so the pair's drains stay at 0.4 to 0.75 V at every
 * supply and the pair's Cgd carries no supply ripple onto VTAP.
 xm1c m1 ibias n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; one bias unit, leaves the pair 0.3 to 0.4 V of VDS
 xm2c m2 ibias n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -36,8 +36,8 @@ xm1k x hi m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps
 xm2k nd hi m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * upper cascode bias, three diodes fed from the mirror
-xmhi hi nd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=3.5 ad=0.81 as=0.81 pd=6.18 ps=6.18  ; a tenth of M3, 50 to 120 nA
-xmd3 hi hi h2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; W/L 1/8, three put hi near 3.6 V at 5.5 V
+xmhi hi nd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=3.5 ad=0.81 as=0.81 pd=6.18 ps=6.18  ; a tenth of M3, up to 120 nA
+xmd3 hi hi h2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; W/L 1/8, three put hi near 3.6 V at 5.5 V, tt
 xmd2 h2 h2 h1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd1 h1 h1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
