@@ -6,10 +6,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 PYTHON_EXE ?= python3
 
 .PHONY: typical test unit signoff layout layout-plots netlists fit operating-point \
-	ladder-switches plots crossings mismatch startup-sweep tempco-split
+	ladder-switches plots crossings mismatch startup-sweep tempco-split psrr-sweep
 
 # the whole macro at the typical corner
-typical:
+typical: layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 test: unit signoff
@@ -53,6 +53,12 @@ ladder-switches:
 
 operating-point:
 	$(PYTHON) scripts/operating_point.py > doc/operating_point.txt
+
+# PSRR from 10 Hz to 10 MHz at tt after trim, and doc/psrr.png
+psrr-sweep:
+	mkdir -p build
+	$(PYTHON) scripts/psrr_sweep.py > build/psrr_sweep.txt
+	mv build/psrr_sweep.txt doc/psrr_sweep.txt
 
 plots:
 	$(PYTHON) scripts/plot_tempco.py
