@@ -103,7 +103,7 @@ xmin hb hn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 xmip hb hn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmhold x hb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; holds M6 off, small drain on x
 * hi takes its current from the first stage, so it is lifted to VDD during the hold.
-* Left low, the cascodes would stay off and the first stage would never conduct.
+* The cascodes then start without relying on Cg pulling nd down on the supply ramp.
 xmhs hi hb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; W/L 1, off once the hold lets go
 
 * wire loads, estimates until drawn
