@@ -1,4 +1,6 @@
-"""Resistor strings of the reference core: one res_high_po unit, repeated."""
+"""Resistor strings of the reference core, and the VCORE that the trim range accepts."""
+
+from ostrimref import ladder
 
 UNIT_CELL = "sky130_fd_pr__res_high_po_0p69"
 UNIT_WIDTH_UM = 0.69
@@ -23,3 +25,15 @@ STRINGS = (
 
 def tap_ratio() -> float:
     return TAP_BOTTOM_UNITS / (TAP_TOP_UNITS + TAP_BOTTOM_UNITS)
+
+
+def vcore_window(spare: float = 0.01) -> tuple[float, float]:
+    """VCORE at 27 C and 3.6 V for which 1.2 V lies inside the trim range with this spare.
+
+    The untrimmed VREF is gain(code) * a * VCORE, so code 0 reaches down to 1.2 V only if
+    VCORE is low enough, and code 63 up to it only if VCORE is high enough.
+    """
+    if not 0.0 <= spare < 0.5:
+        raise ValueError(f"spare {spare!r} must be a fraction from 0 to 0.5")
+    reach = ladder.TARGET_VREF / tap_ratio()
+    return reach * (1 + spare) / ladder.gain(ladder.CODE_MAX), reach * (1 - spare) / ladder.gain(0)

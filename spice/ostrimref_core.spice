@@ -54,22 +54,6 @@ xm1c_1 vcore pcas x1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 p
 xm4 x4 pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; one unit, half of ID
 xm4c ibias pcas x4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* wire loads, estimates until drawn
-cwire_vcore vcore vss 10f
-cwire_vtap vtap vss 10f
-cwire_a a vss 5f
-cwire_b b vss 10f
-cwire_m3d m3d vss 10f
-cwire_m3e m3e vss 3f
-cwire_hi2 hi2 vss 2f
-cwire_hi1 hi1 vss 2f
-cwire_pcas pcas vss 5f
-cwire_pgate pgate vss 10f
-cwire_x0 x0 vss 3f
-cwire_x1 x1 vss 3f
-cwire_x4 x4 vss 3f
-cwire_ibias ibias vss 5f
-
 * strings: begin, written by scripts/gen_core_strings.py
 
 * r1, 24 units
