@@ -7,7 +7,7 @@ BENCHES := accuracy tempco line psrr current startup loop trimrange
 .PHONY: typical test unit signoff layout layout-plots netlists fit operating-point ladder-switches plots
 
 # the whole macro at the typical corner
-typical:
+typical: layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 test: unit signoff

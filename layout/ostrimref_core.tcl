@@ -194,7 +194,9 @@ proc resistor_units {block rows x0 ys strings} {
 }
 
 # One string's run along a row, entered at the left or right end on the given
-# side. Returns the entry and exit: pad x and track y of each.
+# side. Neighbouring units join with a short metal 1 bridge between their pads,
+# others through the string's track. Returns the entry and exit: pad x and
+# track y of each.
 proc run {units x0 y strings letter from entry} {
     global unit_pitch pad_reach
     set xs {}
@@ -203,23 +205,34 @@ proc run {units x0 y strings letter from entry} {
     }
     if {$from eq "right"} {set xs [lreverse $xs]}
 
-    set count [llength $xs]
     set side $entry
-    for {set index 0} {$index < $count} {incr index} {
-        set x [lindex $xs $index]
-        foreach pad {top bottom} sign {1 -1} {
-            set track [track_y $y $strings $letter $pad]
-            vwire metal1 $x [expr {$y + $sign * $pad_reach}] $track 0.3
-            via1 $x $track
-        }
-        if {$index + 1 < $count} {
-            set side [other $side]
-            hwire metal2 [track_y $y $strings $letter $side] $x [lindex $xs [expr {$index + 1}]]
+    pad_to_track [lindex $xs 0] $y $strings $letter $side
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set left [lindex $xs [expr {$index - 1}]]
+        set right [lindex $xs $index]
+        set side [other $side]
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        if {abs($right - $left) < 1.5 * $unit_pitch} {
+            rect metal1 $left [expr {$y + $sign * ($pad_reach - 0.5)}] $right [expr {$y + $sign * ($pad_reach + 0.5)}]
+        } else {
+            set track [pad_to_track $left $y $strings $letter $side]
+            pad_to_track $right $y $strings $letter $side
+            hwire metal2 $track $left $right
         }
     }
     set exit [other $side]
+    pad_to_track [lindex $xs end] $y $strings $letter $exit
     return [list [lindex $xs 0] [track_y $y $strings $letter $entry] \
         [lindex $xs end] [track_y $y $strings $letter $exit]]
+}
+
+proc pad_to_track {x y strings letter side} {
+    global pad_reach
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set track [track_y $y $strings $letter $side]
+    vwire metal1 $x [expr {$y + $sign * $pad_reach}] $track 0.3
+    via1 $x $track
+    return $track
 }
 
 # a track from a pad out to x, with a via there
