@@ -10,7 +10,7 @@ xcore vdd_pin 0 vcore vtap pgate ibias ostrimref_core
 xstartup vdd_pin 0 pgate vcore ostrimref_startup
 
 * the amplifier's bias diode stands for its bias leg
-xbias ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbias ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; the amplifier's 20/4 bias unit
 
 * The 10 ns step shows a start-up limit cycle that coarser steps settle over.
 .control

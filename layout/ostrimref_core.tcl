@@ -15,7 +15,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# wires end at the centres of their vias, whose pads cover the ends
+# wires end at via centres
 proc hwire {layer y x1 x2 {width 0.32}} {
     set half [expr {$width / 2}]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -31,7 +31,7 @@ proc mcon {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
 }
 
-# a square that fills the outer corner where two wires of one layer meet
+# outer corner of a bend
 proc corner {layer x y {width 0.4}} {
     set half [expr {$width / 2}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -54,7 +54,7 @@ proc via12 {x y} {
     via2 $x $y
 }
 
-# 5 V tap strip with its contacts and local interconnect along the whole length
+# 5 V tap strip
 proc tap {type x1 y1 x2 y2} {
     set contact [dict get {mvpsubdiff mvpsubdiffcont mvnsubdiff mvnsubdiffcont} $type]
     rect $type $x1 $y1 $x2 $y2
@@ -85,7 +85,7 @@ proc label_net {name layer x y} {
     label $name c $layer
 }
 
-# one kit device, centred on x y
+# kit devices, placed by centre
 set devices {
     n16 {nfet_g5v0d10v5 {w 16 l 8 nf 1 guard 0}}
     n64 {nfet_g5v0d10v5 {w 16 l 1 nf 4 guard 0}}
@@ -108,12 +108,12 @@ proc place {kind name x y} {
     select clear
 }
 
-# Where the kit's generators put the terminals, from the device centre in um:
-# diffusion strips at x = +-4.145 for L = 8 and +-5.145 for L = 10, gate contact
-# bars at y = +-8.275 (n16), +-8.32 (p16), +-4.32 (p8), +-2.275 (n4), +-0.775 (n1)
-# and +-0.82 (p1); the n64 fingers' strips at x = 0, +-1.29 and +-2.58.
+# The offsets below are where the kit's generators put the terminals, in um
+# from the device centre: diffusion strips at x = +-4.145 (L = 8) and +-5.145
+# (L = 10), and for n64 at 0, +-1.29 and +-2.58; gate contact bars at y = +-8.275
+# (n16), +-8.32 (p16), +-4.32 (p8), +-2.275 (n4), +-0.775 (n1) and +-0.82 (p1).
 
-# A dummy MOS has its gate contacts joined to both diffusion strips.
+# dummy MOS gate tie
 proc tie_gate {x y strip bar} {
     foreach sign {1 -1} {
         rect metal1 [expr {$x - $strip - 0.115}] [expr {$y + $sign * ($bar - 0.5)}] \
@@ -122,10 +122,8 @@ proc tie_gate {x y strip bar} {
 }
 
 
-# Placement tables. A letter is one unit, D a dummy and . an empty column.
-# Tap divider, rows from the core down: T its top part, B its bottom part.
-# T units are spread evenly along each row (17, 18, 17 and 17 of 100), so a
-# gradient moves both parts of the divider alike.
+# placement tables: a letter per unit, D dummy, . empty
+# tap divider from the core down: T top part, B bottom part
 set tap_rows {
     DBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBD
     DBBTBBBBBTBBBBTBBBBBTBBBBBTBBBBTBBBBBTBBBBTBBBBBTBBBBTBBBBBTBBBBTBBBBBTBBBBBTBBBBTBBBBBTBBBBTBBBBBTBBD
@@ -133,24 +131,22 @@ set tap_rows {
     DBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBBBBTBBD
 }
 
-# Bias row between the NMOS and the PMOS: C the cascode bias rc, then R1 (1)
-# and R interdigitated as 111R R111, so both centroids sit at the group's middle.
+# bias row: C rc, then R1 (1) and R interdigitated
 set bias_rows {
     DCCCCCCCCCCCCCCCCCCCCCCCCCCCD..D111RR111111RR111111RR111111RR111D
 }
 
-# peaking pair: M2 in the centre column of both rows, M3 around it
+# peaking pair, M2 in the centre
 set nmos_rows {
     D333323333D
     D333323333D
 }
 
-# PMOS mirror over its cascodes, M0 and M1 on one centroid, M4 in the middle
+# PMOS mirror over its cascodes
 set mirror_row D01410D
 set cascode_row D01410D
 
-# Resistor rows. Each string has a track above and below every row it runs in;
-# its units join in turn on alternate tracks, a serpentine along the row.
+# resistor rows: one track per string above and below each row
 set unit_pitch 1.2
 set unit_half 17.08
 set pad_reach 16.0
@@ -193,10 +189,9 @@ proc resistor_units {block rows x0 ys strings} {
     }
 }
 
-# One string's run along a row, entered at the left or right end on the given
-# side. Neighbouring units join with a short metal 1 bridge between their pads,
-# others through the string's track. Returns the entry and exit: pad x and
-# track y of each.
+# One string's serpentine along a row, entered at its left or right end.
+# Neighbouring units join on a metal 1 bridge between their pads, others on the
+# string's track. Returns the entry and exit pads' x and track y.
 proc run {units x0 y strings letter from entry} {
     global unit_pitch pad_reach
     set xs {}
@@ -235,13 +230,13 @@ proc pad_to_track {x y strings letter side} {
     return $track
 }
 
-# a track from a pad out to x, with a via there
+# pad track out to x
 proc reach {x_pad y x via} {
     hwire metal2 $y $x_pad $x
     $via $x $y
 }
 
-# floor plan, from the tap divider at the bottom up to the PMOS
+# floor plan, bottom up
 set tap_x0 6.0
 set tap_strings {T B}
 set tap_half [band_half $tap_strings]
@@ -279,9 +274,7 @@ set well_top [expr {$mirror_y + 4.5 + 1.2 + $strip_width + 0.5}]
 set helper_x [expr {$pmos_x0 - $pmos_pitch}]
 set helper_y [expr {$mirror_y + 3.5}]
 
-# vertical lanes on metal 3: vcore beside the tap divider's side columns, b
-# beside the NMOS array, a in the gap between the bias row's two groups,
-# pgate down the M4 column, pcas and hi2 over the M3 stack
+# metal 3 lanes
 set vcore_lane [expr {$tap_right - 0.8}]
 set b_lane [expr {$nmos_x0 + 10 * $nmos_pitch + 5.0}]
 set a_lane [expr {$bias_x0 + 29.5 * $unit_pitch}]
@@ -297,8 +290,7 @@ for {set row 1} {$row < [llength $tap_rows]} {incr row} {
     tap mvpsubdiff $tap_left $y [expr {$tap_right + $strip_width}] [expr {$y + $strip_width}]
 }
 
-# T runs from vcore down through the rows to vtap, B from vtap back up to vss.
-# Consecutive runs of a string meet in a side column at the end where they turn.
+# T from vcore down to vtap, B from vtap up to vss, turning in side columns
 set side_columns [dict create \
     T,left [expr {$tap_x0 - 0.9}] B,left [expr {$tap_x0 - 1.7}] \
     T,right [expr {$tap_right - 3.2}] B,right [expr {$tap_right - 2.4}]]
@@ -335,8 +327,7 @@ set vss_x [expr {$tap_right + $strip_width / 2}]
 reach $x $y $vss_x via1
 mcon $vss_x $y
 
-# NMOS block. Sources sit on the left strips, drains on the right; each row
-# has its vss and m3d buses over the devices, the gates meet in the channel.
+# NMOS block: sources left, drains right
 set nmos_left [expr {$stack_x - 4.29 - 1.2 - $strip_width}]
 set nmos_right [expr {$nmos_x0 + 10 * $nmos_pitch + 4.29 + 3.2 + $strip_width}]
 ring mvpsubdiff $nmos_left [expr {$tap_top - $strip_width}] $nmos_right $nmos_top
@@ -374,7 +365,7 @@ via1 $m3d_lane [expr {$row0_y + 1.0}]
 via1 $m3d_lane [expr {$row1_y - 1.0}]
 vwire metal1 $m3d_lane [expr {$row0_y + 1.0}] [expr {$row1_y - 1.0}]
 
-# A p+ strip along the channel keeps every NMOS within the latch-up distance of a tap.
+# p+ strip in the channel, for latch-up
 tap mvpsubdiff $nmos_left [expr {$row0_y + 10.0}] $nmos_right [expr {$row0_y + 10.0 + $strip_width}]
 
 # gate straps across the channel: M3 columns on the b bus, M2 on the a bus
@@ -391,14 +382,13 @@ via2 $b_lane $b_bus
 hwire metal2 $a_bus [expr {$stack_x + 1.0}] $m2_x 0.4
 via2 $a_lane $a_bus
 
-# M3 cascode stack beside the pair, off its centroid: M3c (64/1 in four
-# fingers), M3k above it, then the two diodes that bias M3k's gate.
+# M3 cascode stack, off the centroid
 place n64 m3c $stack_x $row0_y
 place n4 m3k $stack_x [expr {$row0_y + 16.0}]
 place n1 mh1 $stack_x [expr {$row0_y + 22.0}]
 place n1 mh2 $stack_x [expr {$row0_y + 25.5}]
 
-# M3c: sources on m3d, drains on m3e, the finger gates joined on top and fed from a
+# M3c fingers and gate
 foreach offset {-2.58 0 2.58} {via1 [expr {$stack_x + $offset}] [expr {$row0_y + 1.0}]}
 foreach offset {-1.29 1.29} {via1 [expr {$stack_x + $offset}] [expr {$row0_y + 5.0}]}
 rect metal1 [expr {$stack_x - 2.415}] [expr {$row0_y + 8.16}] [expr {$stack_x + 2.415}] [expr {$row0_y + 8.39}]
@@ -413,7 +403,7 @@ hwire metal2 $m3e_jog [expr {$stack_x - 4.145}] [expr {$stack_x - 1.29}]
 vwire metal2 [expr {$stack_x - 4.145}] $m3e_jog [expr {$row0_y + 16.0}]
 via1 [expr {$stack_x - 4.145}] [expr {$row0_y + 16.0}]
 
-# M3k's drain is pcas; its gate and the diodes' gates are hi2
+# M3k drain and the hi2 gates
 via12 $pcas_lane [expr {$row0_y + 16.0}]
 vwire metal1 $stack_x [expr {$row0_y + 18.275}] [expr {$row0_y + 21.225}] 0.5
 set hi2_y [expr {$row0_y + 19.75}]
@@ -422,7 +412,7 @@ foreach y [list [expr {$row0_y + 22.0}] [expr {$row0_y + 25.5}]] {
     rect metal1 [expr {$stack_x + 3.9}] [expr {$y + 0.1}] [expr {$stack_x + 4.26}] [expr {$y + 0.89}]
 }
 
-# hi1 between the diodes, then the lower diode's source to the ring
+# hi1, and Mh2 source to the ring
 set hi1_jog [expr {$row0_y + 23.75}]
 via1 [expr {$stack_x - 4.145}] [expr {$row0_y + 22.0}]
 via1 [expr {$stack_x + 4.145}] [expr {$row0_y + 25.5}]
@@ -433,8 +423,7 @@ set ring_left [expr {$nmos_left + $strip_width / 2}]
 hwire metal1 [expr {$row0_y + 25.5}] $ring_left [expr {$stack_x - 4.145}] 0.3
 mcon $ring_left [expr {$row0_y + 25.5}]
 
-# Bias row: rc from pgate (right end, top) to pcas (left end, bottom), R1 from
-# vcore to a and R from a to b, all three leaving at the bottom toward the NMOS.
+# bias row
 resistor_units bias $bias_rows $bias_x0 [list $bias_y] $bias_strings
 ring mvpsubdiff $nmos_left [expr {$nmos_top - $strip_width}] $nmos_right $bias_top
 set units [lindex $bias_rows 0]
@@ -449,8 +438,7 @@ reach $a_x $a_y $a_lane via12
 reach $a2_x $a2_y $a_lane via1
 vwire metal1 $a_lane $a_y $a2_y
 
-# PMOS block in one n-well with its n+ ring. Mirror sources sit on the left
-# strips and drains on the right, where a jumper drops to the cascode source below.
+# PMOS block in one n-well
 set well_left 1.0
 set well_right [expr {$pmos_x0 + 6 * $pmos_pitch + 5.29 + 1.2 + $strip_width + 0.5}]
 rect nwell $well_left $well_bottom $well_right $well_top
@@ -487,10 +475,11 @@ for {set column 0} {$column < [string length $mirror_row]} {incr column} {
     }
 }
 
-# an n+ strip between the rows for latch-up, and the links that make x0 and x1
-# one node each, as in the schematic
+# n+ strip between the rows, for latch-up
 set strip_y [expr {$cascode_y + 9.3}]
 tap mvnsubdiff [expr {$well_left + 0.5}] $strip_y [expr {$well_right - 0.5}] [expr {$strip_y + $strip_width}]
+
+# x0 and x1 are one node each in the schematic, so their columns are linked on metal 3.
 foreach node {0 1} y [list $jog_y [expr {$cascode_y + 7.0}]] {
     set xs {}
     for {set column 0} {$column < [string length $mirror_row]} {incr column} {
@@ -502,7 +491,7 @@ foreach node {0 1} y [list $jog_y [expr {$cascode_y + 7.0}]] {
     hwire metal3 $y [lindex $xs 0] [lindex $xs end] 0.4
 }
 
-# vdd buses over both rows, tied to the ring at both ends
+# vdd buses, tied to the ring
 foreach y [list [expr {$mirror_y + 2.0}] [expr {$cascode_y + 3.0}]] {
     hwire metal2 $y $vdd_left $vdd_right 0.5
     foreach x [list $vdd_left $vdd_right] {
@@ -511,7 +500,7 @@ foreach y [list [expr {$mirror_y + 2.0}] [expr {$cascode_y + 3.0}]] {
     }
 }
 
-# gate lines: pgate along the mirror's top contacts, pcas along the cascodes' bottom ones
+# pgate and pcas gate lines
 set first_x [expr {$pmos_x0 + $pmos_pitch}]
 set last_x [expr {$pmos_x0 + 5 * $pmos_pitch}]
 rect metal1 [expr {$first_x - 4.98}] [expr {$mirror_y + 4.205}] [expr {$last_x + 4.98}] [expr {$mirror_y + 4.435}]
@@ -528,7 +517,7 @@ hwire metal2 $vcore_bus [expr {$first_x + $pmos_pitch - 4.145}] $vcore_lane
 hwire metal2 $ibias_bus [expr {$first_x + 2 * $pmos_pitch - 4.145}] $ibias_end
 via2 $vcore_lane $vcore_bus
 
-# Mh, beside the mirror row: ID/16 into the diodes that bias M3k
+# Mh beside the mirror row
 place p1 mh $helper_x $helper_y
 via1 [expr {$helper_x - 5.145}] $helper_y
 vwire metal2 [expr {$helper_x - 5.145}] $helper_y [expr {$mirror_y + 2.0}]
