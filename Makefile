@@ -1,4 +1,5 @@
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/ostrimref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := accuracy tempco line psrr current startup loop trimrange
@@ -34,10 +35,12 @@ endef
 
 # drawn leaves, written to build/layout
 layout:
+	$(call magic_layout,ostrimref_core)
 	$(call magic_layout,ostrimref_ladder)
 
 # Python with the klayout module
 layout-plots: layout
+	$(PYTHON_EXE) scripts/plot_layout.py ostrimref_core
 	$(PYTHON_EXE) scripts/plot_layout.py ostrimref_ladder
 
 # generated netlists, committed beside their generators

@@ -9,11 +9,10 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-WIDTH = 900
-HEIGHT = 900
+LONG_SIDE = 900
 
-# The thick-oxide marker covers the whole cell and would hide everything under its hatch.
-HIDDEN = {(75, 20)}
+# implants and markers that cover whole blocks and hide the devices under their hatch
+HIDDEN = {(75, 20), (93, 44), (94, 20), (95, 20), (79, 20), (81, 4)}
 
 
 def layer_properties() -> Path:
@@ -42,8 +41,12 @@ def draw(gds: Path, image: Path) -> None:
             view.set_layer_properties(layers, properties)
         layers.next()
     view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    if box.width() <= 0 or box.height() <= 0:
+        raise RuntimeError(f"{gds} holds an empty top cell")
+    scale = LONG_SIDE / max(box.width(), box.height())
     image.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(image), WIDTH, HEIGHT)
+    view.save_image(str(image), round(box.width() * scale), round(box.height() * scale))
 
 
 def main() -> int:
