@@ -37,6 +37,10 @@ CORE_DROP_V = (0.04, 0.25)
 SETTLED_V = 0.5e-3
 OP_AGREEMENT_V = 1e-3
 
+# A sweep takes its points from operating points, each held against a started part at the
+# ends and the middle of the sweep. A transient of the extracted core costs about 30 s.
+SWEEP_AGREEMENT_V = 0.1e-3
+
 
 class BenchError(RuntimeError):
     """A run gave no figure that can be trusted."""
@@ -226,6 +230,21 @@ wrdata {table} vref_re vref_im vdd_re vdd_im
 """
 
 
+def op_deck(setup: Setup, code: int, temp: float, vdd: float) -> str:
+    """Operating point of the part at a DC supply."""
+    circuit = _circuit(setup, code, temp, vdd, "vsupply vsup 0 dc {vdd}", "operating point")
+    return circuit + """
+.control
+save v(vref) v(xdut.xcore.a) v(xdut.xcore.b)
+op
+let op_vref_v = v(vref)
+let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
+print op_vref_v op_core_drop_v
+.endc
+.end
+"""
+
+
 def check_point(point: Point, what: str) -> None:
     """Raise unless the point is a started part settled near 1.2 V with its core current flowing."""
     where = f"{what} at code {point.code}, {point.temp:g} C, {point.vdd:g} V"
@@ -261,6 +280,38 @@ def transient_point(setup: Setup, code: int, temp: float, vdd: float, name: str)
     return point
 
 
+def op_point(setup: Setup, code: int, temp: float, vdd: float, name: str) -> Point:
+    _prepare(setup.folder)
+    log = spice.run(op_deck(setup, code, temp, vdd), setup.folder, name)
+    values = spice.read_values(log, ("op_vref_v", "op_core_drop_v"))
+    point = Point(code=code, temp=temp, vdd=vdd, vref_v=values["op_vref_v"],
+                  core_drop_v=values["op_core_drop_v"])
+    check_point(point, name)
+    return point
+
+
+def check_started(points, started, what: str) -> None:
+    """Raise unless each started part has an operating point of the sweep that agrees with it."""
+    for part in started:
+        match = [point for point in points if (point.temp, point.vdd) == (part.temp, part.vdd)]
+        if len(match) != 1:
+            raise BenchError(f"{what}: the sweep holds no single point at {part.temp:g} C, "
+                             f"{part.vdd:g} V to hold against the started part")
+        moved = match[0].vref_v - part.vref_v
+        if abs(moved) > SWEEP_AGREEMENT_V:
+            raise BenchError(f"{what}: the operating point at {part.temp:g} C, {part.vdd:g} V has "
+                             f"VREF {moved * 1e3:+.3f} mV from the part started by a supply ramp, "
+                             f"more than {SWEEP_AGREEMENT_V * 1e3:g} mV, so it is not the "
+                             "started state")
+
+
+def _ends_and_middle(values) -> tuple:
+    values = tuple(values)
+    if len(values) < 2:
+        raise BenchError(f"a sweep needs at least two points, got {len(values)}")
+    return tuple(dict.fromkeys((values[0], values[len(values) // 2], values[-1])))
+
+
 def trim(setup: Setup) -> Trim:
     """Measure the part at code_nominal at 27 C and 3.6 V and pick its code, as production does."""
     untrimmed = transient_point(setup, ladder.NOMINAL_CODE, TRIM_TEMP, TRIM_VDD, "trim")
@@ -284,8 +335,11 @@ def accuracy(setup: Setup) -> Outcome:
 
 def tempco(setup: Setup, vdd: float, temperatures=TEMPERATURES) -> Outcome:
     trimmed = trim(setup)
-    points = tuple(transient_point(setup, trimmed.code, temp, vdd, f"tempco_{_label(temp)}")
+    started = tuple(transient_point(setup, trimmed.code, temp, vdd, f"tempco_started_{_label(temp)}")
+                    for temp in _ends_and_middle(temperatures))
+    points = tuple(op_point(setup, trimmed.code, temp, vdd, f"tempco_{_label(temp)}")
                    for temp in temperatures)
+    check_started(points, started, "tempco")
     figures = {"tempco_ppm": measure.box_tempco_ppm([point.temp for point in points],
                                                     [point.vref_v for point in points])}
     return Outcome(_finite(figures), trimmed, points)
@@ -293,8 +347,11 @@ def tempco(setup: Setup, vdd: float, temperatures=TEMPERATURES) -> Outcome:
 
 def line(setup: Setup, temp: float, supplies=SUPPLIES) -> Outcome:
     trimmed = trim(setup)
-    points = tuple(transient_point(setup, trimmed.code, temp, vdd, f"line_{_label(vdd)}")
+    started = tuple(transient_point(setup, trimmed.code, temp, vdd, f"line_started_{_label(vdd)}")
+                    for vdd in _ends_and_middle(supplies))
+    points = tuple(op_point(setup, trimmed.code, temp, vdd, f"line_{_label(vdd)}")
                    for vdd in supplies)
+    check_started(points, started, "line")
     figures = {"line_mv_per_v": measure.line_regulation_mv_per_v(
         [point.vdd for point in points], [point.vref_v for point in points])}
     return Outcome(_finite(figures), trimmed, points)
