@@ -138,8 +138,8 @@ The tempco bench after trim gives 49.2 ppm/°C at fast_hot and 3.6 V, 53.4 at fa
 5.5 V, and 18.7 at tt and 5.5 V, against 16.2 at tt and 3.6 V (``signoff sim
 signoff/ostrimref.toml tempco --corner fast_hot --at vdd=3.6``, and likewise for the
 others). doc/tempco_split.txt (``make tempco-split``, untrimmed, code 41) takes the corner
-apart. The ff MOS card with typical resistors gives 9.0 ppm/°C, and the tt MOS card with the
-low resistor card gives 63.9. The low card has 15% less sheet resistance. ID·R is set by
+apart. The ff MOS card with typical resistors gives 8.6 ppm/°C, and the tt MOS card with the
+low resistor card gives 64.4. The low card has 15% less sheet resistance. ID·R is set by
 n·VT·ln(K3/K2) and does not move, so ID rises by 17% and VGS's slope becomes less negative,
 while the PTAT term ID·R1 keeps its slope. VCORE then rises with temperature. A single-temperature trim
 cannot remove a slope. The second-temperature trim of R1/R can.

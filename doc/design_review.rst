@@ -1,10 +1,16 @@
 Design review
 =============
 
-The plan was reviewed from the requirements and the plan alone, by hand calculation against the
-kit's model cards. Each finding below names the case that breaks the plan, the fix that was
-taken into the design, and the bench or run that covers it. Where the fix differs from the plan,
-the design notes give the reason.
+The design was reviewed three times: the plan, from the requirements and the plan alone by
+hand calculation against the kit's model cards (DR1 to DR9); the first landing of the whole
+macro at typical, by reading the netlists and benches and by probe decks on the schematic
+(RV1 to RV7); and the plan for the layout, the model and the trim procedure, by reading only
+(RP1 to RP5). Each finding below names the case that breaks the design, the fix that was taken
+into it, and the bench or run that covers it. Where the fix differs from the plan, the design
+notes give the reason.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +93,141 @@ the design notes give the reason.
      - minor
      - The budget and the current bench take code 63, where Rbot is smallest.
      - current bench, from a transient.
+
+Review of the first landing
+---------------------------
+
+The figures under "Fix" come from the runs named there. "Extracted" means the macro with the
+core and the ladder simulated from their extracted layouts and the amplifier and the
+start-up leg from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 33 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - At 5.5 V (tt, code 41) the 64/1 M3 cascode held 3.8 V and passed 1.07% of its current
+       to the substrate, which the mirror copied into the VCORE branch. The amplifier's pair
+       (100/2 at 4.25 to 4.4 V) passed 3 to 3.9%. VREF moved 0.9 mV/V below 4.5 V and
+       4.2 mV/V above it.
+     - serious
+     - A narrow long second cascode M3k (4/8) above M3c takes the supply's share, and the
+       amplifier's pair has a lower and an upper cascode. At 5.5 V the worst current-setting
+       NMOS passes 0.11% (M3k at 27 °C) and the pair about 1e-13 %
+       (doc/operating_point.txt). Line regulation is at most 0.58 mV/V over the corners and
+       the crossings (doc/crossings.txt, schematic).
+     - line bench at every corner; the crossings' tt_cold_5v5 point; the substrate-current
+       table of doc/operating_point.txt at 27 °C and -40 °C.
+   * - RV2
+     - PSRR at 10 kHz was 30.9 dB at slow_cold against 30 dB, with the amplifier's share at
+       34.6 dB, before any layout capacitance.
+     - serious
+     - A cascoded first stage whose lower cascodes take a quiet gate, and a capacitor Cg equal
+       to Cc from nd to vss so that the mirror supplies the current that Cc draws from x.
+       Three attempts at the 40 dB stretch row are in the design notes; the third meets it.
+       PSRR_EXTRACTED
+     - psrr bench at every corner on the extracted core; doc/psrr_sweep.txt and
+       doc/psrr.png (``make psrr-sweep``, schematic).
+   * - RV3
+     - On a 10 µs ramp to 2.5 V (tt) VREF followed VDD before the core ran and peaked at
+       1.36 V, 13% over its final value, and the kick fired three times.
+     - moderate
+     - The kick is current-limited (RV7), and a hold drives x to VDD while no bias current
+       reaches the amplifier, so M6 stays off. OVERSHOOT_EXTRACTED
+     - startup bench, which prints vref_peak_v and vref_overshoot_pct, and the project's own
+       row startup_overshoot (at most 5% at 2.5, 3.6 and 5.5 V) at every corner;
+       doc/startup_sweep.txt.
+   * - RV4
+     - The tempco at fast_hot was 53.8 ppm/°C against 16.2 at tt, with no cause given.
+     - moderate
+     - No circuit change, because a single-temperature trim cannot remove a slope. The
+       split and its cause are in the design notes: the low resistor card raises ID by 17%
+       and tilts VCORE, while the ff MOS card alone gives 8.6 ppm/°C (doc/tempco_split.txt,
+       schematic, untrimmed).
+     - tempco bench at every corner; doc/tempco_split.txt (``make tempco-split``). The model
+       carries the tempco per corner (pending with the model).
+   * - RV5
+     - The window was checked at three corners with 16 samples. The skew corners were not
+       run.
+     - moderate
+     - ``make crossings`` (doc/crossings.txt) runs the trim range, loop, start-up and line
+       benches at nine crossings, with 16 seeded samples of the trim spare at sf and fs with
+       both resistor extremes. The worst spare is 2.59% (sf with high res, seed 3).
+       ``make mismatch`` (doc/mismatch.txt) gives 200 samples at tt: the untrimmed VREF
+       spreads by 0.49% (one sigma) and the worst spare is 6.66%. Both run on the schematic
+       and hold no miss.
+     - the two records, and the trim_spare row in CI.
+   * - RV6
+     - The README's results named commit 529c6eb while the landing ended at 3c8f57f.
+     - minor
+     - Every record in doc/ names the commit of the netlists that it ran on (and says when
+       they held uncommitted changes), and the README's results name the run and its commit.
+     - the first line of each record in doc/.
+   * - RV7
+     - On a 10 µs ramp to 3.6 V (tt, code 32) at a 10 ns maximum step, VCORE burst to 3.2 V
+       every 2.51 µs for the whole 300 µs, also at 5.5 V and at ss and fs cold. The benches'
+       0.1 to 0.2 µs steps hid it.
+     - critical
+     - The kick is a 10/4 mirror of the pull-up's current, so it cannot throw VCORE far past
+       its final value. The start-up bench steps at 10 ns and the current and trimmed
+       benches at 20 ns. doc/startup_sweep.txt (schematic) shows every 10 µs, 1 ms and 10 ms
+       ramp, both dips and the pull-down of VCORE settling at 10 ns and at 5 ns at tt,
+       slow_cold and fast_hot, with the same final VREF at both steps.
+     - startup bench at 2.5 V (locked row) and at 3.6 and 5.5 V (the project's own row
+       startup_high_supply) at every corner; doc/startup_sweep.txt (``make startup-sweep``).
+
+Review of the plan for the layout, the model and the procedure
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 33 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RP1
+     - Trimming the model and the transistors separately makes model_agreement measure the
+       trim step: a model 0.6 mV low picks another code and fails by 2.8 mV.
+     - serious
+     - The model bench trims the transistors once and runs the model at that code and at
+       codes 0 and 63, printing the model's own pick without gating on it.
+     - the model bench (pending with the model).
+   * - RP2
+     - Once the core and the ladder are drawn, signoff simulates their extracted netlists, so
+       a patch to their schematics reaches no bench.
+     - serious
+     - The circuit fault is planted in the amplifier, which stays schematic: Cc returned to x
+       instead of the far end of Rz (signoff/faults/cc_without_rz.patch), caught by the
+       phase margin row. A second fault, the hold's hi switch removed, is not caught and is a
+       listed miss in signoff/pending. The layout fault is a missing via on the ladder's
+       tap-3 bus (signoff/faults/ladder_missing_via.patch), caught by LVS. The model's fault
+       comes with the model.
+     - the [[fault]] entries of signoff/ostrimref.toml and signoff/ostrimref_ladder.toml.
+   * - RP3
+     - A line term fitted from the core alone misses the amplifier's supply dependence at
+       the corners' own supplies.
+     - serious
+     - The model's supply term is fitted from the amplifier with its ladder too, quadratic in
+       VDD per temperature.
+     - the model bench (pending with the model).
+   * - RP4
+     - A 512/8 cascode for RV1 would put about 0.29 pF on pcas and cost about 1.3 dB of PSRR
+       at slow_cold.
+     - serious
+     - M3k is 4/8. The extracted core has 55.6 fF on pcas and 61.8 fF on pgate in all, of
+       which 7.8 fF and 5.5 fF go to vss (``signoff extract signoff/ostrimref_core.toml``).
+     - psrr bench on the extracted core; the substrate-current table.
+   * - RP5
+     - With a trim switch fully on, the kit gives the nfet_g5v0d10v5 negative thermal noise,
+       so .noise reads low or NaN.
+     - moderate
+     - The noise run takes code 0 with the sparse solver and scales by G(code)/G(0).
+     - the datasheet's noise run (pending with the datasheet).

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ostrimref import core, kit, ladder, spice  # noqa: E402
+from ostrimref import core, kit, ladder, records, spice  # noqa: E402
 from ostrimref.fit import best_ratio, box_ppm, fit  # noqa: E402
 
 TEMPS = np.arange(-40.0, 125.0 + 0.1, 5.0)
@@ -109,7 +109,8 @@ def main() -> int:
         return box_ppm(temp, values)
 
     lines = [
-        "Written by scripts/fit_core.py from one ngspice run of the schematic.",
+        f"Written by scripts/fit_core.py (make fit) from one ngspice run of the schematic, "
+        f"{records.netlist_revision()}.",
         "",
         f"corner {args.corner}, 3.6 V, core and start-up alone, -40 to 125 C in 5 C steps",
         "",

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ostrimref import kit, ladder, spice  # noqa: E402
+from ostrimref import kit, ladder, records, spice  # noqa: E402
 
 LADDER = """* ostrimref ladder alone, code {code}
 {header}
@@ -107,7 +107,8 @@ def leakages(corner: str):
 
 
 def main() -> int:
-    print("Written by scripts/ladder_ron.py from runs of the ladder's schematic.\n")
+    print("Written by scripts/ladder_ron.py (make ladder-switches) from runs of the ladder's "
+          f"schematic, {records.netlist_revision()}.\n")
     unit_ohm, closed = on_resistances("tt", 27, 3.6, ladder.CODE_MAX)
     print(f"UNIT_OHM = {unit_ohm:.1f}")
     print(f"RON_OHM = {sum(closed.values()) / len(closed):.1f}")

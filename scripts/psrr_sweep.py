@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ostrimref import bench, kit, spice  # noqa: E402
+from ostrimref import bench, kit, records, spice  # noqa: E402
 
 CORNER = "tt"
 PLOT = ROOT / "doc" / "psrr.png"
@@ -50,7 +50,8 @@ def main() -> int:
         return 1
 
     print(f"Written by scripts/psrr_sweep.py from an AC run of the schematic at {CORNER} "
-          f"({temp:g} C, {vdd:g} V), code {curve.trim.code} after trim, 10 pF load.")
+          f"({temp:g} C, {vdd:g} V), code {curve.trim.code} after trim, 10 pF load, "
+          f"{records.netlist_revision()}.")
     print()
     print("frequency (Hz)  PSRR (dB)")
     for frequency, psrr in zip(curve.frequency_hz, curve.psrr_db):
