@@ -104,10 +104,11 @@ VREF followed VDD during the supply ramp
    devices in series were too strong at 5.5 V (up to 2.2 µA against a 0.5 µA copy), so the
    hold never let go and VREF stayed at 0 V. Six in series were too slow to follow the
    ramp at 5.5 V, and VREF peaked at 1.42 V at fast_hot. A 52 fF MIM from hn to VDD now
-   carries hn up with the ramp. The startup bench prints the peak, which is at most 1.5%
-   over the final VREF on 10 µs ramps to 2.5, 3.6 and 5.5 V at every corner. After a
-   50 µs dip to 1 V the bias copy is still on when the supply returns, so VREF overshoots
-   by up to 12% (doc/startup_sweep.txt).
+   carries hn up with the ramp. The startup bench prints the peak. doc/startup_sweep.txt
+   (``make startup-sweep``, schematic) shows no overshoot on the 10 µs, 1 ms and 10 ms
+   ramps at tt, slow_cold and fast_hot. The hold acts only while no bias flows, and when
+   the supply returns from a 50 µs dip to 1.8 V, VREF overshoots by at most 2.1%
+   (slow_cold).
 
 Unity gain too low at slow_cold
    The first cut reached only 432 kHz at slow_cold, code 63. VTAP comes from a 0.8 MΩ tap,
@@ -119,8 +120,41 @@ Unity gain too low at slow_cold
 Zero on the second pole
    With Rz near 53 kΩ, placed on p2, the phase margin was 49.6° at fast_hot, code 0. The
    margin is set mostly by the ladder's 77 to 90 kΩ driving the pair's 0.75 pF a side at fb
-   and by the mirror pole near 2.3 MHz. Rz is now 131 kΩ, which puts the zero near 0.8 MHz
-   and gives 63.4° at fast_hot. The gain margin is about 10 dB at every corner.
+   and by the mirror pole near 2.3 MHz. Rz is now 131 kΩ. With Cc at 2.05 pF the zero sits
+   near 0.6 MHz, and the phase margin at fast_hot, code 0, is 64°. The gain margin is about 10 dB at every corner.
+
+Supply ripple through Cc
+   The first landing met the 30 dB PSRR row with 0.9 dB to spare at slow_cold. Above the
+   dominant pole x follows VDD, so Cc draws jωCc·vdd from x, and the loop had to supply
+   it. We made three attempts at the 40 dB stretch row, all on the schematic:
+
+   1. Cc returned to the drain of a first-stage cascode (cascode compensation). The inner
+      loop through the cascode reached 0 dB at 6.3 MHz with -220° of phase, and VREF lost
+      regulation in the transient, while the loop bench, which breaks only the outer
+      loop, still showed margin. Dropped.
+   2. Cg, equal to Cc, from nd to vss, with a single upper cascode on hi. The mirror then
+      supplies Cc's current. PSRR at 10 kHz was 43.7 dB at tt, 38.9 at slow_cold and 47.9
+      at fast_hot, but below 3.6 V hi rode VDD and the pair's drains followed the supply.
+   3. The design as it stands: a lower cascode on ibias, which Rb lifts 0.8 V above nb,
+      holds the pair's drains at 0.4 to 0.75 V at every supply, and the upper cascode
+      takes the supply's share above about 2 V. PSRR at 10 kHz is 47.7 dB at tt, 42.3 at
+      slow_cold and 47.6 at fast_hot.
+
+   At slow_cold the core's own share, 43.3 dB from VDD to VCORE, now sets the total, so
+   the stretch row depends on the core. Added capacitance on pgate costs PSRR at
+   slow_cold: 40.4 dB with 100 fF more, 37.6 with 300 fF and 31.6 with 1 pF. The drawn
+   core puts 61.8 fF on pgate.
+
+Start-up overshoot from the slow mirror node
+   With the cascodes in place, while the first stage slewed at start-up, M3's side let n2
+   float up and nd, with Cg's 2 pF on it, recovered slowly. VREF overshot by 5.5% at
+   slow_cold. Keepers of 0.4 bias units on n1 and n2 keep current in the cascodes and M3
+   on.
+
+Impact ionization in the input pair
+   Before the cascodes, the input devices held up to 3.8 V at 5.5 V and passed 3.9% of
+   their current to the substrate. With the two cascodes no NMOS of the signal path holds
+   more than 2.9 V, and the pair's substrate current is negligible (doc/operating_point.txt).
 
 Wider second-stage device
    A wider or longer M6 (W/L 200 to 400, or L = 1 µm) loaded the first stage's output and
@@ -134,16 +168,18 @@ Open observations
 -----------------
 
 The tempco at fast_hot is set by the resistor corner, not by the MOS corner or the supply.
-The tempco bench after trim gives 49.2 ppm/°C at fast_hot and 3.6 V, 53.4 at fast_hot and
-5.5 V, and 18.7 at tt and 5.5 V, against 16.2 at tt and 3.6 V (``signoff sim
-signoff/ostrimref.toml tempco --corner fast_hot --at vdd=3.6``, and likewise for the
-others). doc/tempco_split.txt (``make tempco-split``, untrimmed, code 41) takes the corner
-apart. The ff MOS card with typical resistors gives 8.6 ppm/°C, and the tt MOS card with the
-low resistor card gives 64.4. The low card has 15% less sheet resistance. ID·R is set by
-n·VT·ln(K3/K2) and does not move, so ID rises by 17% and VGS's slope becomes less negative,
-while the PTAT term ID·R1 keeps its slope. VCORE then rises with temperature. A single-temperature trim
-cannot remove a slope. The second-temperature trim of R1/R can.
+The tempco bench after trim, on the extracted core and ladder, gives 49.0 ppm/°C at
+fast_hot and 3.6 V, 50.2 at fast_hot and 5.5 V (the corner's own supply), and 16.9 at tt
+and 5.5 V, against 16.4 at tt and 3.6 V (``signoff sim -j 2 signoff/ostrimref.toml tempco
+--corner fast_hot --at vdd=3.6``, likewise for the others, and the sign-off run for the
+corners' own supplies, all on the netlists of commit 6ed25fd). doc/tempco_split.txt
+(``make tempco-split``, schematic, untrimmed, code 41) takes the corner apart. The ff MOS
+card with typical resistors gives 8.6 ppm/°C, and the tt MOS card with the low resistor
+card gives 64.4. The low card has 15% less sheet resistance. ID·R is set by n·VT·ln(K3/K2)
+and does not move, so ID rises by 17% and VGS's slope becomes less negative, while the PTAT
+term ID·R1 keeps its slope. VCORE then rises with temperature. A single-temperature trim
+cannot remove a slope. A second-temperature trim of R1/R could.
 
-The PSRR row has 0.9 dB of margin at slow_cold, where the loop gain at 10 kHz is 33.4 dB.
-The stretch row needs about three times the unity-gain frequency and a core share below
--46 dB.
+The PSRR stretch row is met with 1.8 dB to spare at slow_cold on the extracted core
+(41.8 dB, against 42.3 dB on the schematic), where the core's share through pgate sets the
+total. Any further capacitance on pgate comes off that margin first.

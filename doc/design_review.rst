@@ -130,7 +130,9 @@ start-up leg from their schematics.
      - A cascoded first stage whose lower cascodes take a quiet gate, and a capacitor Cg equal
        to Cc from nd to vss so that the mirror supplies the current that Cc draws from x.
        Three attempts at the 40 dB stretch row are in the design notes; the third meets it.
-       PSRR_EXTRACTED
+       With the extracted core and ladder (``signoff run signoff/ostrimref.toml`` at commit
+       bdf5d8a) PSRR at 10 kHz is 46.6 dB at tt, 41.8 at slow_cold and 46.8 at fast_hot:
+       11.8 dB over the binding row and 1.8 dB over the stretch row at slow_cold.
      - psrr bench at every corner on the extracted core; doc/psrr_sweep.txt and
        doc/psrr.png (``make psrr-sweep``, schematic).
    * - RV3
@@ -138,7 +140,9 @@ start-up leg from their schematics.
        1.36 V, 13% over its final value, and the kick fired three times.
      - moderate
      - The kick is current-limited (RV7), and a hold drives x to VDD while no bias current
-       reaches the amplifier, so M6 stays off. OVERSHOOT_EXTRACTED
+       reaches the amplifier, so M6 stays off. In the same sign-off run, on 10 µs ramps to
+       2.5, 3.6 and 5.5 V at all three corners, VREF peaks less than 1e-7 % over its final
+       value.
      - startup bench, which prints vref_peak_v and vref_overshoot_pct, and the project's own
        row startup_overshoot (at most 5% at 2.5, 3.6 and 5.5 V) at every corner;
        doc/startup_sweep.txt.
@@ -205,10 +209,10 @@ Review of the plan for the layout, the model and the procedure
        a patch to their schematics reaches no bench.
      - serious
      - The circuit fault is planted in the amplifier, which stays schematic: Cc returned to x
-       instead of the far end of Rz (signoff/faults/cc_without_rz.patch), caught by the
+       instead of the far end of Rz (tests/faults/cc_without_rz.patch), caught by the
        phase margin row. A second fault, the hold's hi switch removed, is not caught and is a
        listed miss in signoff/pending. The layout fault is a missing via on the ladder's
-       tap-3 bus (signoff/faults/ladder_missing_via.patch), caught by LVS. The model's fault
+       tap-3 bus (tests/faults/ladder_missing_via.patch), caught by LVS. The model's fault
        comes with the model.
      - the [[fault]] entries of signoff/ostrimref.toml and signoff/ostrimref_ladder.toml.
    * - RP3
