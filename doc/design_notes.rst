@@ -146,15 +146,16 @@ Supply ripple through Cc
    core puts 61.8 fF on pgate.
 
 Start-up overshoot from the slow mirror node
-   With the cascodes in place, while the first stage slewed at start-up, M3's side let n2
-   float up and nd, with Cg's 2 pF on it, recovered slowly. VREF overshot by 5.5% at
-   slow_cold. Keepers of 0.4 bias units on n1 and n2 keep current in the cascodes and M3
-   on.
+   With the cascodes in place, the side of the pair that feeds the mirror's diode M3 could
+   lose its current while the first stage slewed at start-up. n2 then floated up, M3 turned
+   off, and nd, with Cg's 2 pF on it, recovered slowly. VREF overshot by 5.5% at slow_cold.
+   Keepers of 0.4 bias units on n1 and n2 keep current in both cascodes, so M3 stays on.
 
 Impact ionization in the input pair
-   Before the cascodes, the input devices held up to 3.8 V at 5.5 V and passed 3.9% of
-   their current to the substrate. With the two cascodes no NMOS of the signal path holds
-   more than 2.9 V, and the pair's substrate current is negligible (doc/operating_point.txt).
+   Before the cascodes, the input devices held 4.25 to 4.4 V at 5.5 V and passed 3 to 3.9%
+   of their current to the substrate. With the two cascodes no NMOS of the signal path
+   holds more than 2.9 V. The pair holds less than 2 V, so it falls below the
+   substrate-current table of doc/operating_point.txt.
 
 Wider second-stage device
    A wider or longer M6 (W/L 200 to 400, or L = 1 µm) loaded the first stage's output and

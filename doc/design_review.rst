@@ -117,9 +117,10 @@ start-up leg from their schematics.
        4.2 mV/V above it.
      - serious
      - A narrow long second cascode M3k (4/8) above M3c takes the supply's share, and the
-       amplifier's pair has a lower and an upper cascode. At 5.5 V the worst current-setting
-       NMOS passes 0.11% (M3k at 27 °C) and the pair about 1e-13 %
-       (doc/operating_point.txt). Line regulation is at most 0.58 mV/V over the corners and
+       amplifier's pair has a lower and an upper cascode. At 5.5 V (tt, schematic) M3k passes
+       0.11% of its current at 27 °C and 0.10% at -40 °C, the worst of the current-setting
+       NMOS. The pair holds less than 2 V and drops out of the substrate-current table of
+       doc/operating_point.txt, and its upper cascodes pass at most 0.007%. Line regulation is at most 0.58 mV/V over the corners and
        the crossings (doc/crossings.txt, schematic).
      - line bench at every corner; the crossings' tt_cold_5v5 point; the substrate-current
        table of doc/operating_point.txt at 27 °C and -40 °C.

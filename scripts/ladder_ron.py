@@ -68,7 +68,10 @@ def ladder_point(corner: str, temp, trim_v: float, code: int):
     """Current, unit resistance and tap voltages of the ladder at this code."""
     trims = "\n".join(f"vtrim{bit} t{bit} 0 {trim_v if (code >> bit) & 1 else 0}"
                       for bit in range(ladder.CODE_BITS))
-    deck = LADDER.format(code=code, header=kit.header(corner, temp=temp, vdd=trim_v), root=ROOT,
+    # The header's supply is the trim pins' level. With every pin low (trim_v = 0) no pin
+    # uses it, and the corner's own supply stands in, since the header takes only a positive one.
+    supply = trim_v if trim_v > 0 else None
+    deck = LADDER.format(code=code, header=kit.header(corner, temp=temp, vdd=supply), root=ROOT,
                          trims=trims, taps=" ".join(f"v({tap})" for tap in TAPS))
     names = ["-i(vref)", "v(fb)"] + [f"v({tap})" for tap in TAPS]
     values = printed(spice.run(deck, prepare(f"{corner}_code{code}"), "ladder"), names)
