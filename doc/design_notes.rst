@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a design failure met while building the macro, with its cause and the fix that
-is now in the netlists. Every figure comes from the schematic at the corner named. The figures
+is now in the netlists. Every figure comes from the schematic at the corner named, unless it says that it comes from
+the extracted core and ladder. The figures
 of the failed variants come from exploratory runs whose decks were not kept. The figures of the
 design as it stands name the bench or script that gives them.
 
@@ -114,14 +115,15 @@ Unity gain too low at slow_cold
    The first cut reached only 432 kHz at slow_cold, code 63. VTAP comes from a 0.8 MΩ tap,
    and the input pair's gate-source capacitance dragged inp and the tail along with inn
    (VTAP followed inn by 25 to 29% between 250 kHz and 2.5 MHz). A 1.57 pF MIM from inp to
-   vss now holds VTAP, which then moves about 10% of inn, and the unity gain at slow_cold is
-   0.52 MHz.
+   vss now holds VTAP, which then moves about 10% of inn, and the unity gain at slow_cold was
+   0.52 MHz with that amplifier.
 
 Zero on the second pole
    With Rz near 53 kΩ, placed on p2, the phase margin was 49.6° at fast_hot, code 0. The
    margin is set mostly by the ladder's 77 to 90 kΩ driving the pair's 0.75 pF a side at fb
    and by the mirror pole near 2.3 MHz. Rz is now 131 kΩ. With Cc at 2.05 pF the zero sits
-   near 0.6 MHz, and the phase margin at fast_hot, code 0, is 64°. The gain margin is about 10 dB at every corner.
+   near 0.6 MHz, and the phase margin at fast_hot, code 0, is 63.7°. The gain margin is
+   13.0 to 14.1 dB over the corners and both codes (loop bench, schematic).
 
 Supply ripple through Cc
    The first landing met the 30 dB PSRR row with 0.9 dB to spare at slow_cold. Above the
@@ -137,13 +139,15 @@ Supply ripple through Cc
       at fast_hot, but below 3.6 V hi rode VDD and the pair's drains followed the supply.
    3. The design as it stands: a lower cascode on ibias, which Rb lifts 0.8 V above nb,
       holds the pair's drains at 0.4 to 0.75 V at every supply, and the upper cascode
-      takes the supply's share above about 2 V. PSRR at 10 kHz is 47.7 dB at tt, 42.3 at
-      slow_cold and 47.6 at fast_hot.
+      takes the supply's share above about 2 V. PSRR at 10 kHz was 47.7 dB at tt, 42.3 at
+      slow_cold and 47.6 at fast_hot with the core's estimated wire loads. Without them
+      (the drawn core's schematic) it is 48.2, 42.7 and 47.9 dB, and with the extracted core
+      and ladder 46.6, 41.8 and 46.8 dB (psrr bench, sign-off run at commit bdf5d8a).
 
-   At slow_cold the core's own share, 43.3 dB from VDD to VCORE, now sets the total, so
-   the stretch row depends on the core. Added capacitance on pgate costs PSRR at
-   slow_cold: 40.4 dB with 100 fF more, 37.6 with 300 fF and 31.6 with 1 pF. The drawn
-   core puts 61.8 fF on pgate.
+   At slow_cold the core's own share, 43.8 dB on the schematic and 42.7 dB extracted, now
+   sets the total, so the stretch row depends on the core. Added capacitance on pgate
+   costs PSRR at slow_cold: with the amplifier's landing, 100 fF more gave 40.4 dB, 300 fF
+   37.6 dB and 1 pF 31.6 dB. The drawn core puts 61.8 fF of wiring on pgate.
 
 Start-up overshoot from the slow mirror node
    With the cascodes in place, the side of the pair that feeds the mirror's diode M3 could
@@ -182,5 +186,5 @@ term ID·R1 keeps its slope. VCORE then rises with temperature. A single-tempera
 cannot remove a slope. A second-temperature trim of R1/R could.
 
 The PSRR stretch row is met with 1.8 dB to spare at slow_cold on the extracted core
-(41.8 dB, against 42.3 dB on the schematic), where the core's share through pgate sets the
+(41.8 dB, against 42.7 dB on the schematic), where the core's share through pgate sets the
 total. Any further capacitance on pgate comes off that margin first.

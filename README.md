@@ -39,7 +39,7 @@ directly.
 
 | Item | Value (tt, 27 °C, 3.6 V) | Source |
 |---|---|---|
-| VCORE | 1.106 V | scripts/fit_core.py, doc/core_fit.txt |
+| VCORE | 1.105 V | scripts/fit_core.py, doc/core_fit.txt |
 | Tap ratio a | 331/400 = 0.8275 (VTAP 0.915 V) | same |
 | R1/R | 24/8 = 3.00 (least-squares optimum 2.96) | same |
 | K3/K2 | 8 (16 and 2 units of W/L 16/8) | spice/ostrimref_core.spice |
@@ -56,73 +56,110 @@ doc/design_notes.rst the design failures met along the way.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from
-`signoff run signoff/ostrimref.toml` at commit a653439 (the figures are in
-build/signoff/ostrimref/spec/values.csv after a run). The benches that
-report a row after trim first trim the part at 27 °C and 3.6 V with the code pick of
-ostrimref/trim.py. The accuracy and trim-range rows are taken at 27 °C and 3.6 V at each
-corner's process, the start-up row at 2.5 V, and the others at the corner's own supply and
-temperature.
+Two runs give the figures below, both at commit bdf5d8a:
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| VREF after trim (V) | 1.1952 to 1.2048 | 1.20142 (code 42) | 1.19872 (code 39) | 1.19922 (code 43) | accuracy |
-| VREF untrimmed, code 41 (V) | | 1.1980 | 1.2054 | 1.1925 | accuracy |
-| Tempco, box, -40 to 125 °C (ppm/°C) | 200 (stretch 100) | 16.5 | 14.2 | 50.9 | tempco |
-| Line regulation, 2.5 to 5.5 V (mV/V) | 8 | 0.42 | 0.46 | 0.52 | line |
-| PSRR at 10 kHz (dB) | 30 (stretch 40) | 47.7 | 42.3 | 47.6 | psrr |
-| PSRR, core's share / amplifier's share (dB) | | 49.4 / 62.4 | 43.3 / 61.2 | 49.0 / 63.5 | psrr |
-| Supply current at code 63 (µA) | 16, tt only | 12.35 | | | current |
-| Start-up after a 10 µs ramp to 2.5 V (µs) | 200 | 33.7 | 42.6 | 26.8 | startup |
-| Phase margin, worse of codes 0 and 63 (°) | 55 | 67.6 | 70.2 | 63.6 | loop |
-| Loop unity-gain frequency, lower code (MHz) | | 0.48 | 0.36 | 0.60 | loop |
-| Trim spare, worst of 16 mismatch samples (%) | 1 | 6.92 | 6.60 | 6.46 | trimrange |
-| Model against transistors (mV) | 1.5 | not built | not built | not built | model |
+- Extracted: `signoff run signoff/ostrimref.toml -j 6`, which simulates the core and the
+  ladder from their extracted layouts (device parameters and wiring capacitance) and the
+  amplifier and the start-up leg from their schematics. signoff labels these rows "met on
+  the schematic", because two leaves are not drawn. The run ends in SIGNOFF OPEN: every
+  failure stands on signoff/pending (the model row and a planted fault that is not caught).
+- Schematic: `signoff sim -j 5 --schematic signoff/ostrimref.toml accuracy tempco line psrr
+  current startup loop trimrange`, which runs the same benches on every leaf's schematic.
+  It is not a sign-off.
 
-Every binding row is met on the schematic at every corner, and so are both stretch rows.
-The PSRR stretch row has 2.3 dB to spare at slow_cold, where the core's share through pgate
-now dominates. The capacitance that drawing the core adds at pgate and pcas comes off that
-margin first. The model row has no bench yet. signoff/pending lists every row
-and part that is not met or not built.
+The benches that report a row after trim first trim the part at 27 °C and 3.6 V with the
+code pick of ostrimref/trim.py. The accuracy and trim-range rows are taken at 27 °C and
+3.6 V at each corner's process, the locked start-up row at 2.5 V, and the others at the
+corner's own supply and temperature (slow_cold -40 °C and 2.5 V, tt 27 °C and 3.6 V,
+fast_hot 125 °C and 5.5 V). After a run the figures are in
+build/signoff/ostrimref/spec/values.csv.
 
-doc/operating_point.txt (scripts/operating_point.py) gives VCORE, VTAP, ID, VREF and the
-supply current at code 41 at each corner, and doc/core_fit.txt the least-squares fit of the
-core at tt.
+| Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|---|---|---|
+| VREF after trim (V) | 1.1952 to 1.2048 | 1.20142 (code 42) | 1.19870 (39) | 1.19920 (43) | 1.20128 (42) | 1.19830 (39) | 1.19925 (43) | accuracy |
+| VREF untrimmed, code 41 (V) | | 1.1980 | 1.2054 | 1.1925 | 1.1979 | 1.2050 | 1.1925 | accuracy |
+| Tempco, box, -40 to 125 °C (ppm/°C) | 200 (stretch 100) | 16.5 | 14.2 | 50.9 | 16.4 | 14.6 | 50.2 | tempco |
+| Line regulation, 2.5 to 5.5 V (mV/V) | 8 | 0.42 | 0.46 | 0.52 | 0.42 | 0.46 | 0.52 | line |
+| PSRR at 10 kHz (dB) | 30 (stretch 40) | 48.2 | 42.7 | 47.9 | 46.6 | 41.8 | 46.8 | psrr |
+| PSRR, core's share / amplifier's share (dB) | | 50.1 / 62.5 | 43.8 / 61.2 | 49.4 / 63.5 | 48.1 / 62.5 | 42.7 / 61.2 | 48.1 / 63.6 | psrr |
+| Supply current at code 63 (µA) | 16, tt only | 12.35 | | | 12.35 | | | current |
+| Start-up after a 10 µs ramp to 2.5 V (µs) | 200 | 33.7 | 42.5 | 26.7 | 35.0 | 45.0 | 27.7 | startup |
+| Start-up at 3.6 V / 5.5 V, project row (µs) | 200 | 24.1 / 19.4 | 26.2 / 20.5 | 21.0 / 17.4 | 24.7 / 19.6 | 27.2 / 21.6 | 21.7 / 18.0 | startup |
+| VREF peak over final at 2.5, 3.6 and 5.5 V, project row (%) | 5 | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | startup |
+| Phase margin, worse of codes 0 and 63 (°) | 55 | 67.7 | 70.3 | 63.7 | 65.9 | 68.7 | 61.8 | loop |
+| Loop unity-gain frequency, code 63 (MHz) | | 0.48 | 0.36 | 0.60 | 0.48 | 0.36 | 0.60 | loop |
+| Trim spare, worst of 16 mismatch samples (%) | 1 | 6.92 | 6.60 | 6.46 | 7.17 | 6.64 | 6.72 | trimrange |
+| Model against transistors (mV) | 1.5 | not built | | | not built | | | model |
+
+Every binding row is met at every corner with the core and the ladder extracted, and so
+are both stretch rows. The PSRR stretch row has the least to spare, 1.8 dB at slow_cold,
+where the core's share through pgate sets the total; the drawn core's wiring takes 0.9 dB
+of it. The model row has no bench yet. signoff/pending lists every row and part that is not
+met or not built.
+
+Records of the schematic, each written by the script named at its top, which also names the
+commit it ran at:
+
+| Record | Target | What it holds |
+|---|---|---|
+| doc/crossings.txt | `make crossings` | trim range, loop, start-up and line at nine process, passive, temperature and supply crossings, with 16 mismatch samples of the trim spare at sf and fs |
+| doc/mismatch.txt | `make mismatch` | 200 fixed-seed samples at tt: untrimmed VREF, trim range and spare, with mean, sigma and worst |
+| doc/startup_sweep.txt | `make startup-sweep` | start-up on 10 µs, 1 ms and 10 ms ramps, after dips to 1.0 and 1.8 V and after VCORE is pulled low, at tt, slow_cold and fast_hot, each at a 10 ns and a 5 ns maximum step |
+| doc/tempco_split.txt | `make tempco-split` | untrimmed tempco with the MOS and resistor corners taken apart, at 3.6 and 5.5 V |
+| doc/psrr_sweep.txt | `make psrr-sweep` | PSRR after trim from 10 Hz to 10 MHz at tt |
+| doc/operating_point.txt | `make operating-point` | VCORE, VTAP, ID, VREF and supply current at each corner, and the substrate current of every MOS above 2 V at 5.5 V |
+| doc/core_fit.txt | `make fit` | least-squares fit of the core at tt |
+| doc/ladder_switches.txt | `make ladder-switches` | switch on-resistance and leakage |
+
+None of the four sweeps holds a miss. The worst trim spare of the crossings is 2.59% (sf
+with high res, seed 3) and of the 200 samples 6.66%, with the untrimmed VREF spread at
+0.49% (one sigma). The longest start-up of the sweep is 42.5 µs, and the largest overshoot
+2.1%, when the supply returns from a dip to 1.8 V at slow_cold.
 
 Plots, each made by the script named in its title at tt on the schematic:
 doc/vref_temperature.png (trimmed VREF against temperature), doc/startup.png (start-up from
-the supply ramp), doc/loop_gain.png (loop gain and phase at codes 0 and 63) and doc/psrr.png
-(PSRR after trim from 10 Hz to 10 MHz, whose figures scripts/psrr_sweep.py writes to
-doc/psrr_sweep.txt).
+10 µs ramps to 2.5, 3.6 and 5.5 V), doc/loop_gain.png (loop gain and phase at codes 0 and
+63) and doc/psrr.png (PSRR after trim from 10 Hz to 10 MHz).
+
+doc/design_review.rst holds the project's table of the review findings (DR1 to DR9, RV1 to
+RV7, RP1 to RP5) with the run that covers each, and doc/design_notes.rst the design failures
+met along the way.
 
 ## Layout
 
-The trim ladder is drawn by layout/ostrimref_ladder.tcl in batch Magic, and `make layout`
-writes it to build/layout/ostrimref_ladder.gds. The script places the kit's res_high_po_1p41
-and nfet_g5v0d10v5 generators from the placement table layout/ostrimref_ladder_placement.tcl,
-which scripts/gen_ladder.py writes from the unit counts, and wires them on metal 1 and 2.
-The 151 units and 8 dummies stand in three rows of 53. Each row is mirror-symmetric and the
-two outer rows are equal, so Rtop, the fixed Rbot and every segment have their centroid at the
-centre of the array, and a linear gradient leaves G unchanged at every code. The six switches
-sit in a row at the VSS end. A p+ ring to VSS surrounds the whole ladder, with tap strips
-between the resistor rows, and one thick-oxide marker covers the cell.
-doc/ostrimref_ladder_layout.png shows it (scripts/plot_layout.py, `make layout-plots`).
+The core and the trim ladder are drawn by layout/ostrimref_core.tcl and
+layout/ostrimref_ladder.tcl in batch Magic. Each places the kit's device generators from a
+placement table, wires them explicitly on metal, labels every port on metal in the top cell,
+and writes build/layout/CELL.gds. `make layout` runs both, and `make test` runs it before
+sign-off; nothing built is committed. doc/ostrimref_core_layout.png and
+doc/ostrimref_ladder_layout.png show them (scripts/plot_layout.py, `make layout-plots`).
 
-The ladder's own figures come from `signoff run signoff/ostrimref_ladder.toml` at commit
-9e29824, on the extracted layout. That run ends in SIGNOFF PASS.
+The core: M2 and M3 stand common-centroid in one array of their 16/8 unit with dummies at
+the ends; R1 and R are interdigitated with end dummies; the tap's two parts are interleaved;
+the PMOS mirror stands in one row with dummies inside its n-well tap ring; a p+ guard ring to
+VSS surrounds the NMOS, with a p+ strip along the channel between the two NMOS rows.
 
-| Item | Result |
-|---|---|
-| Size | 124.4 × 122.6 µm, 15,253 µm² |
-| DRC, KLayout deck and Magic | no violation |
-| LVS | 157 devices and 9 ports match, dummies dropped |
-| Wiring capacitance | 627 fF in all, 13 fF on fb, 30 to 47 fF on each tap |
-| G against the law at codes 0 and 63, limit ±0.1% | +0.0006% at tt, +0.0023% at slow_cold, −0.011% at fast_hot |
+The ladder: its 151 units and 8 dummies stand in three rows of 53. Each row is
+mirror-symmetric and the two outer rows are equal, so Rtop, the fixed Rbot and every segment
+have their centroid at the centre of the array, and a linear gradient leaves G unchanged at
+every code. The six switches sit in a row at the VSS end, inside a p+ ring to VSS.
 
-With the extracted ladder in the whole macro (`signoff sim signoff/ostrimref.toml BENCH
---corner tt` at commit f51fc37), VREF after trim is 1.20130 V at code 42, the same to six
-digits as with the ladder's schematic. The worst trim spare of the 16 samples is 7.11%,
-against 7.05% with the schematic, and the phase margin is 67.1°.
+Each drawn leaf has its own configuration of kind analog, run at commit bdf5d8a; both end in
+SIGNOFF PASS:
+
+| Item | Core (`signoff run signoff/ostrimref_core.toml`) | Ladder (`signoff run signoff/ostrimref_ladder.toml`) |
+|---|---|---|
+| Size (area_um2) | 130.9 × 266.3 µm, 34,870 µm² | 124.4 × 122.6 µm, 15,253 µm² |
+| DRC, KLayout deck and Magic | no violation | no violation |
+| LVS | match with the 492-device schematic, dummies dropped, 6 ports | match with the 157-device schematic, dummies dropped, 9 ports |
+| Wiring capacitance (wiring_fF) | 1,274 fF in all; 61.8 fF on pgate, 55.6 fF on pcas, 30.2 fF on vcore, 6.1 fF on vtap | 627 fF in all; 13.2 fF on fb, 30 to 47 fF on each tap |
+| Block row | VCORE at 27 °C and 3.6 V in 1.033 to 1.188 V: 1.1051 V at tt, 1.1117 V at slow_cold, 1.1001 V at fast_hot | G against the law at codes 0 and 63 within ±0.1%: +0.0006% at tt, +0.0023% at slow_cold, −0.011% at fast_hot |
+| Planted fault | | a missing via on the tap-3 bus (tests/faults/ladder_missing_via.patch), caught by LVS |
+
+The whole macro's configuration carries two planted faults in the amplifier, which stays
+schematic: Cc returned to x past Rz (tests/faults/cc_without_rz.patch), caught by the phase
+margin row, and the removal of the hold's switch on hi (tests/faults/hold_switch_removed.patch),
+which no row catches and which stands as a listed miss on signoff/pending.
 
 ## Use
 
@@ -134,11 +171,16 @@ make test       # the unit tests, then signoff run on each configuration in sign
 ```
 
 `.ci/run` installs the Python packages of requirements.txt (and make and patch where they are
-missing) and then runs `make test`. Other targets: `make netlists` rewrites the generated
-netlists, `make fit` the core fit, `make operating-point` the operating-point report,
+missing) and then runs `make test`, which builds both layouts before sign-off. The main
+job's figures come from the extracted core and ladder, so `make typical` builds them too.
+
+Other targets: `make netlists` rewrites the generated netlists, `make fit` the core fit,
+`make ladder-switches` the switch record, `make operating-point` the operating-point report,
 `make plots` the three plots, `make psrr-sweep` the PSRR table and its plot, `make layout`
-the drawn leaves (which `make test` builds before sign-off) and `make layout-plots` their
-pictures, with $PYTHON_EXE as a Python that has the klayout module.
+the drawn leaves and `make layout-plots` their pictures, with $PYTHON_EXE as a Python that
+has the klayout module. The records too long for CI are `make crossings` (about 10 min on two
+ngspice processes), `make mismatch` (about 5 min), `make startup-sweep` (about 15 min) and
+`make tempco-split`.
 
 ## Tools
 
@@ -148,5 +190,6 @@ pictures, with $PYTHON_EXE as a Python that has the klayout module.
 | ngspice 45 | every simulation, one thread per run |
 | SKY130A under $PDK_ROOT | device models (sky130_fd_pr) |
 | Python 3.11 with NumPy, Matplotlib and pytest | trim law, benches, fit, plots and tests |
-| Magic 8.3 with the kit's magicrc | layout scripts, run in batch |
-| KLayout's Python module | layout pictures |
+| Magic 8.3 with the kit's magicrc | layout scripts, run in batch, and extraction inside signoff |
+| Netgen | LVS inside signoff |
+| KLayout | DRC inside signoff; its Python module draws the layout pictures |
