@@ -79,3 +79,10 @@ startup-sweep:
 
 tempco-split:
 	$(PYTHON) scripts/tempco_split.py
+
+# trim
+.PHONY: trim-yield
+
+# production trim on 10,000 model dies, written to doc/trim_yield.txt
+trim-yield:
+	$(PYTHON) scripts/trim_yield.py

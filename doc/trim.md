@@ -1,0 +1,77 @@
+# Production trim
+
+Each part is trimmed once, at 27 °C and 3.6 V, by setting the six TRIM pins. The code only
+changes the gain of the output stage, G(code) = 1 + Rtop/Rbot(code), so VREF at any code is
+G(code)·VTAP. One reading at a known code therefore gives the part's VTAP, and the trim law
+gives the code whose VREF lies closest to 1.2 V. We use the exact law of ostrimref/ladder.py
+(unit counts plus popcount(code)·Ron) rather than a straight line, because the steps grow with
+the code.
+
+The pick lives in `pick_code` of ostrimref/trim.py. The command benches of the sign-off run
+(accuracy, tempco, line, psrr) call the same function through ostrimref/bench.py, so the
+accuracy row judges exactly the code that production would pick.
+
+## Procedure
+
+1. Power the part at 3.6 V and 27 °C with code 41 on the TRIM pins, read VREF and write the
+   first measurement file.
+2. Run `python3 -m ostrimref.trim die.meas`. It prints the code and writes it to `die.code`.
+3. Apply that code, read VREF again and write the second measurement file.
+4. Run `python3 -m ostrimref.trim die.meas --check die_2.meas`. The second reading must lie
+   within ±0.4% of 1.2 V (1.1952 to 1.2048 V, both ends included).
+
+Run the command from the project's root. `--out FILE` names the code file, which otherwise
+takes the first file's name with the suffix `.code`. `python3 -m ostrimref.trim --help`
+gives the same description in short.
+
+## Measurement file
+
+A measurement file holds one `name = value` line for each of the four fields below, in any
+order. Blank lines and text after `#` are ignored.
+
+| Name | Unit | Meaning |
+|---|---|---|
+| code | | trim code applied while VREF was read, 0 to 63 |
+| vref_v | V | VREF |
+| temp_c | °C | die temperature |
+| vdd_v | V | supply |
+
+For example:
+
+```
+# first reading
+code = 41
+vref_v = 1.19802
+temp_c = 27.0
+vdd_v = 3.600
+```
+
+A name that is missing, repeated or unknown, a value that is not a plain number (`1.2 V` is
+refused, as is `nan`), a code outside 0 to 63 and a non-positive VREF all stop the command.
+Both readings must be taken at 27 ± 2 °C and 3.6 ± 0.02 V, and the second one at the picked
+code. At the largest tempco and line regulation of the sign-off run (50.2 ppm/°C and
+0.52 mV/V at fast_hot, `signoff run signoff/ostrimref.toml -j 6` at commit bdf5d8a, core and
+ladder extracted), these tolerances move VREF by about 0.01% and 10 µV, which is small against
+half a step.
+
+## Results
+
+The code file uses the same form. It holds `code`, `vref_predicted_v` (the law's VREF at that
+code) and `status`, and after `--check` also `vref_checked_v` and `error_pct`.
+
+| Exit status | status | Meaning |
+|---|---|---|
+| 0 | picked | 1.2 V lies inside the part's range and the code is written, no second reading yet |
+| 0 | pass | the second reading lies within ±0.4% of 1.2 V |
+| 1 | trim_failure | 1.2 V lies outside the part's range, so the code is clamped at 0 or 63, or the second reading misses ±0.4% |
+| 2 | | bad input: a file is missing, empty or garbled, a reading was taken away from the trim condition, or the second one at another code |
+
+On bad input the command prints the reason to stderr and writes nothing, so an old code file
+stays as it was. A clamped part is still written with its end code and is reported as a trim
+failure even if its second reading happens to lie inside ±0.4%, because such a part has no
+margin left. A part that did not start reads far low, so it clamps at code 63 and fails
+there.
+
+For example, the synthetic part of tests/cases/trim/synthetic.meas (VTAP 0.95 V, read at
+code 41 as 1.243793 V) gets code 26 with a predicted VREF of 1.199311 V. A reversed bit order
+would give code 22 and a reversed direction code 37, which is what its test looks for.
