@@ -75,3 +75,33 @@ there.
 For example, the synthetic part of tests/cases/trim/synthetic.meas (VTAP 0.95 V, read at
 code 41 as 1.243793 V) gets code 26 with a predicted VREF of 1.199311 V. A reversed bit order
 would give code 22 and a reversed direction code 37, which is what its test looks for.
+
+## Yield
+
+`make trim-yield` runs the procedure on 10,000 model dies with a fixed seed and writes
+doc/trim_yield.txt. At 27 °C and 3.6 V the model of VREF reduces to
+G_die(code)·VTAP_die. Each die takes one of the nine process and passive corners of
+doc/crossings.txt in turn, with its VTAP spread by the relative sigma of the 200 mismatch
+samples of doc/mismatch.txt. Its ladder gets its own res_high_po_1p41 units, drawn with the
+unit sigma that the script measures from seeded ngspice mismatch runs of the ladder netlist,
+and six switches drawn between the tt and slow_cold on-resistances of
+doc/ladder_switches.txt. So a die can fail on the law's own error and not only on range. The
+die is read at code 41 with a meter error of up to ±0.5 mV (our assumption for the tester,
+not a measured figure), `pick_code` picks the code with the nominal law, and the die's own
+ladder gives its trimmed VREF.
+
+Note that the nine corners get equal shares of the dies, although the skew and resistor
+corners are extremes. The mix is therefore harsher than a real lot.
+
+| Figure (`make trim-yield` at commit e09a4dd, model) | Value |
+|---|---|
+| Dies within ±0.4% of 1.2 V | 10,000 of 10,000 |
+| Worst trimmed error | +0.243% (sf with high res, code 56) |
+| Out of range, clamped at code 0 or 63 | 0 |
+| Failures by cause (out of range, ladder, meter, step) | 0, 0, 0, 0 |
+| Largest error of the law against an exact reading | −0.042% |
+| Unit sigma from 20 ladder mismatch runs (3,020 units) | 0.501% |
+
+The worst dies are picked at codes 54 to 57 (sf with high res needs the most gain), where a
+step is 0.37% to 0.41% by the law. They miss 1.2 V by half a step plus the meter error and a
+small share of the law's error.
