@@ -34,7 +34,8 @@ measurement file:
   Blank lines and text after "#" are ignored. code is the trim code (0 to
   {ladder.CODE_MAX}) applied while VREF was read, vref_v is VREF in volts, temp_c the die
   temperature in C and vdd_v the supply in volts. Any other name, a repeated
-  name or a value that is not a number is refused. Example:
+  name or a value that is not a number is refused. A part that did not start
+  (VREF at zero or below) clamps at code {ladder.CODE_MAX} like any low part. Example:
 
     code = {ladder.NOMINAL_CODE}
     vref_v = 1.19802
@@ -110,10 +111,21 @@ def pick_code(vref_measured: float, code_measured: int,
                       in_range=low <= target <= high)
 
 
+def pick_measured(measurement: Measurement) -> TrimResult:
+    """The code of a measured part. A part that did not start reads zero or below, lies
+    under the range and clamps at the top code like any other low part."""
+    if measurement.vref_v > 0:
+        return pick_code(measurement.vref_v, measurement.code)
+    predicted = ladder.gain(ladder.CODE_MAX) / ladder.gain(measurement.code) * measurement.vref_v
+    return TrimResult(code=ladder.CODE_MAX, predicted_v=predicted, in_range=False)
+
+
 def check_vref(vref: float, target: float = ladder.TARGET_VREF,
                accuracy: float = ACCURACY) -> Check:
     """VREF after trim held to the accuracy limit, both ends included."""
-    vref = _check_voltage("VREF after trim", vref)
+    if isinstance(vref, bool) or not isinstance(vref, Real) or not math.isfinite(vref):
+        raise ValueError(f"VREF after trim must be a finite number, got {vref!r}")
+    vref = float(vref)
     target = _check_voltage("target", target)
     passed = target * (1 - accuracy) <= vref <= target * (1 + accuracy)
     return Check(vref_v=vref, error=vref / target - 1, passed=passed)
@@ -162,8 +174,6 @@ def parse_measurement(text: str, path="measurement") -> Measurement:
                                f"{ladder.CODE_MAX}")
     values = {name: _number(path, found[name][0], name, found[name][1])
               for name in ("vref_v", "temp_c", "vdd_v")}
-    if values["vref_v"] <= 0:
-        raise MeasurementError(f"{path}, line {found['vref_v'][0]}: vref_v must be positive")
     return Measurement(code=code, **values)
 
 
@@ -243,7 +253,7 @@ def main(argv=None) -> int:
             raise MeasurementError(f"the code file {out} would overwrite a measurement")
         first = read_measurement(arguments.measurement)
         check_condition(first, arguments.measurement)
-        result = pick_code(first.vref_v, first.code)
+        result = pick_measured(first)
 
         check = None
         if arguments.check is not None:
@@ -265,7 +275,10 @@ def main(argv=None) -> int:
     print(f"code {result.code}, predicted VREF {result.predicted_v:.5f} V from "
           f"{first.vref_v:.5f} V at code {first.code}, written to {out}")
     failed = False
-    if not result.in_range:
+    if first.vref_v <= 0:
+        print(f"trim failure: the part did not start, so the code is clamped at {result.code}")
+        failed = True
+    elif not result.in_range:
         low = ladder.gain(0) / ladder.gain(first.code) * first.vref_v
         high = ladder.gain(ladder.CODE_MAX) / ladder.gain(first.code) * first.vref_v
         print(f"trim failure: {ladder.TARGET_VREF:g} V lies outside this part's range, "

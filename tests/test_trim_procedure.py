@@ -81,6 +81,23 @@ def test_out_of_range_clamps(tmp_path, capsys, name, code, predicted):
     assert written["status"] == "trim_failure"
 
 
+@pytest.mark.parametrize("name", ["zero.meas", "negative.meas"])
+def test_part_that_did_not_start(tmp_path, capsys, name):
+    status, captured, out = run(tmp_path, capsys, name)
+    assert status == trim.EXIT_TRIM_FAILURE
+    assert "did not start" in captured.out
+    written = code_file(out)
+    assert written["code"] == "63"
+    assert written["status"] == "trim_failure"
+
+
+def test_check_of_a_dead_part():
+    assert not trim.check_vref(0.0).passed
+    assert not trim.check_vref(-0.01).passed
+    with pytest.raises(ValueError):
+        trim.check_vref(float("nan"))
+
+
 def test_clamped_part_fails_even_inside_the_limit(tmp_path, capsys):
     status, _, out = run(tmp_path, capsys, "high_part.meas", check="high_part_at_0.meas")
     assert status == trim.EXIT_TRIM_FAILURE
@@ -96,7 +113,6 @@ def test_clamped_part_fails_even_inside_the_limit(tmp_path, capsys):
     ("letter_o.meas", "is not a number"),
     ("unit_in_value.meas", "is not a number"),
     ("nan.meas", "is not a number"),
-    ("negative.meas", "must be positive"),
     ("missing_supply.meas", "lacks vdd_v"),
     ("repeated.meas", "given twice"),
     ("unknown_name.meas", "unknown name"),

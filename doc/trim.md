@@ -47,14 +47,14 @@ vdd_v = 3.600
 ```
 
 A name that is missing, repeated or unknown, a value that is not a plain number (`1.2 V` is
-refused, as is `nan`), a code outside 0 to 63 and a non-positive VREF all stop the command.
+refused, as is `nan`) and a code outside 0 to 63 all stop the command.
 Both readings must be taken at 27 ± 2 °C and 3.6 ± 0.02 V, and the second one at the picked
 code. At the largest tempco and line regulation of the sign-off run (50.2 ppm/°C and
 0.52 mV/V at fast_hot, `signoff run signoff/ostrimref.toml -j 6` at commit bdf5d8a, core and
 ladder extracted), these tolerances move VREF by about 0.01% and 10 µV, which is small against
 half a step.
 
-## Results
+## Code file and exit status
 
 The code file uses the same form. It holds `code`, `vref_predicted_v` (the law's VREF at that
 code) and `status`, and after `--check` also `vref_checked_v` and `error_pct`.
@@ -69,8 +69,8 @@ code) and `status`, and after `--check` also `vref_checked_v` and `error_pct`.
 On bad input the command prints the reason to stderr and writes nothing, so an old code file
 stays as it was. A clamped part is still written with its end code and is reported as a trim
 failure even if its second reading happens to lie inside ±0.4%, because such a part has no
-margin left. A part that did not start reads far low, so it clamps at code 63 and fails
-there.
+margin left. A part that did not start reads far low (zero or below is accepted as a
+reading), so it clamps at code 63 and fails there.
 
 For example, the synthetic part of tests/cases/trim/synthetic.meas (VTAP 0.95 V, read at
 code 41 as 1.243793 V) gets code 26 with a predicted VREF of 1.199311 V. A reversed bit order
@@ -90,8 +90,8 @@ die is read at code 41 with a meter error of up to ±0.5 mV (our assumption for 
 not a measured figure), `pick_code` picks the code with the nominal law, and the die's own
 ladder gives its trimmed VREF.
 
-Note that the nine corners get equal shares of the dies, although the skew and resistor
-corners are extremes. The mix is therefore harsher than a real lot.
+Note that the nine corners get equal shares of the dies, although all but tt are extremes
+of process or resistance, so the mix leans toward the extremes.
 
 | Figure (`make trim-yield` at commit e09a4dd, model) | Value |
 |---|---|
