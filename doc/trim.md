@@ -93,7 +93,7 @@ ladder gives its trimmed VREF.
 Note that the nine corners get equal shares of the dies, although all but tt are extremes
 of process or resistance, so the mix leans toward the extremes.
 
-| Figure (`make trim-yield` at commit e09a4dd, model) | Value |
+| Figure (`make trim-yield` at commit 8bcd7ca, model) | Value |
 |---|---|
 | Dies within ±0.4% of 1.2 V | 10,000 of 10,000 |
 | Worst trimmed error | +0.243% (sf with high res, code 56) |
