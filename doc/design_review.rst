@@ -37,7 +37,8 @@ Review of the plan
      - Rtop 26 and Rbot 62 to 125 units give G from 1.21 to 1.42. The step from code 62 to
        63 is 0.46%. The law counts popcount(code)·Ron with Ron measured at 27 °C and 3.6 V.
      - accuracy bench at every corner; step_pct of the trimrange bench; tests/test_ladder.py
-       and tests/test_trim.py for the law. The trim-yield run is not built yet (pending).
+       and tests/test_trim.py for the law; doc/trim_yield.txt (``make trim-yield``, model dies
+       with their own ladder mismatch and switch resistance).
    * - DR3
      - Capacitance on pgate turns supply ripple into mirror error at 10 kHz, which adds in
        phase to the amplifier's share and eats the PSRR row at slow_cold.

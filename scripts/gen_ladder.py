@@ -65,7 +65,7 @@ def render_ladder() -> str:
         f"* Rtop, {ladder.TOP_UNITS} units",
     ]
     lines += string("top", ladder.TOP_UNITS, "vref", "fb",
-                    f"{unit_kohm:.2f} kohm unit, 1.41 um wide for 0.48% sigma, ladder under 4 uA at code 63")
+                    f"{unit_kohm:.2f} kohm unit, 1.41 um wide for about 0.5% sigma, ladder under 4 uA at code 63")
     lines += ["", f"* fixed Rbot, {ladder.FIXED_UNITS} units"]
     lines += string("fixed", ladder.FIXED_UNITS, "fb", taps[0],
                     "same unit as Rtop, so the ratio tracks")
