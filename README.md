@@ -110,8 +110,9 @@ commit it ran at:
 | doc/operating_point.txt | `make operating-point` | VCORE, VTAP, ID, VREF and supply current at each corner, and the substrate current of every MOS above 2 V at 5.5 V |
 | doc/core_fit.txt | `make fit` | least-squares fit of the core at tt |
 | doc/ladder_switches.txt | `make ladder-switches` | switch on-resistance and leakage |
+| doc/trim_yield.txt | `make trim-yield` | 10,000 model dies trimmed by the production procedure, each with its own ladder mismatch and switch resistance, against the ±0.4% accuracy row |
 
-None of the four sweeps holds a miss. The worst trim spare of the crossings is 2.59% (sf
+None of the four sweeps holds a miss, and all 10,000 model dies of the trim yield land within ±0.4% (worst +0.243%, sf with high res). The worst trim spare of the crossings is 2.59% (sf
 with high res, seed 3) and of the 200 samples 6.66%, with the untrimmed VREF spread at
 0.49% (one sigma). The longest start-up of the sweep is 42.5 µs, and the largest overshoot
 2.1%, when the supply returns from a dip to 1.8 V at slow_cold.
@@ -124,6 +125,16 @@ doc/vref_temperature.png (trimmed VREF against temperature), doc/startup.png (st
 doc/design_review.rst holds the project's table of the review findings (DR1 to DR9, RV1 to
 RV7, RP1 to RP5) with the run that covers each, and doc/design_notes.rst the design failures
 met along the way.
+
+## Trim
+
+Each part is trimmed once, at 27 °C and 3.6 V. VREF is read at code 41, and
+`python3 -m ostrimref.trim FIRST.meas` picks the code with the exact law and writes it to a
+code file. `python3 -m ostrimref.trim FIRST.meas --check SECOND.meas` checks the reading at
+that code against ±0.4% of 1.2 V. The exit status is 0 for a pass, 1 for a trim failure
+(clamped at code 0 or 63, or outside ±0.4%) and 2 for a measurement file that is missing,
+garbled or not taken at the trim condition, in which case nothing is written. doc/trim.md
+gives the file format. The command benches pick the code with the same function.
 
 ## Layout
 
