@@ -2,22 +2,22 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/ostrimref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := accuracy tempco line psrr current startup loop trimrange
+BENCHES := accuracy tempco line psrr current startup loop trimrange model
 PYTHON_EXE ?= python3
 
 .PHONY: typical test unit signoff layout layout-plots netlists fit operating-point \
 	ladder-switches plots crossings mismatch startup-sweep tempco-split psrr-sweep
 
 # the whole macro at the typical corner
-typical: layout
+typical: layout model
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-test: unit signoff
+test: unit model signoff
 
-unit:
+unit: model
 	$(PYTHON) -m pytest -q
 
-signoff: layout
+signoff: layout model
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -86,3 +86,13 @@ tempco-split:
 # production trim on 10,000 model dies, written to doc/trim_yield.txt
 trim-yield:
 	$(PYTHON) scripts/trim_yield.py
+
+# model
+.PHONY: model
+
+# the Verilog-A model, compiled by OpenVAF into build/ (never committed)
+model: build/ostrimref.osdi
+
+build/ostrimref.osdi: model/ostrimref.va
+	@mkdir -p build
+	openvaf model/ostrimref.va -o build/ostrimref.osdi

@@ -239,7 +239,7 @@ def run(setup: Setup, temp: float, vdd: float) -> Agreement:
 
     # the model at the same points, and its own trim
     model, _ = model_points(setup, parameters, points + [nominal])
-    model_code = ladder.nearest_code(model[nominal] / ladder.gain(ladder.NOMINAL_CODE))
+    model_code = pick_code(model[nominal], ladder.NOMINAL_CODE).code
     own_points = [(model_code, float(point), float(vdd)) for point in bench.TEMPERATURES]
     own_model, ripple = model_points(setup, parameters, own_points,
                                      ripple_at=(model_code, float(temp), float(vdd)))

@@ -7,14 +7,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ostrimref import kit, ladder, measure, spice
-from ostrimref.trim import TrimResult, pick_code
+from ostrimref.trim import TRIM_TEMP_C, TRIM_VDD_V, TrimResult, pick_code
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_CELL = ROOT / "spice" / "ostrimref.spice"
 
-# production trim condition
-TRIM_TEMP = 27
-TRIM_VDD = 3.6
+# production trim condition, the procedure's own
+TRIM_TEMP = TRIM_TEMP_C
+TRIM_VDD = TRIM_VDD_V
 
 # supply ramp, the late window that VREF is averaged over and the maximum step
 # A step of 0.1 us or more once hid a limit cycle of the start-up leg with the

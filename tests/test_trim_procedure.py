@@ -179,7 +179,7 @@ def test_default_code_file_beside_the_measurement(tmp_path, capsys):
 
 # one trim condition and one limit for the procedure, the benches and the locked row
 def test_trim_condition_matches_the_benches():
-    assert (bench.TRIM_TEMP, bench.TRIM_VDD) == (trim.TRIM_TEMP_C, trim.TRIM_VDD_V)
+    assert (bench.TRIM_TEMP, bench.TRIM_VDD) == (trim.TRIM_TEMP_C, trim.TRIM_VDD_V) == (27.0, 3.6)
     assert bench.pick_code is trim.pick_code
 
 
