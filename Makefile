@@ -79,3 +79,17 @@ startup-sweep:
 
 tempco-split:
 	$(PYTHON) scripts/tempco_split.py
+
+# datasheet
+.PHONY: datasheet-plots noise
+
+# every curve of doc/datasheet.md
+datasheet-plots: plots psrr-sweep
+	$(PYTHON) scripts/plot_line.py
+	$(PYTHON) scripts/plot_trim.py
+
+# output noise estimate at tt, and doc/output_noise.png
+noise:
+	mkdir -p build
+	$(PYTHON) scripts/noise.py > build/noise.txt
+	mv build/noise.txt doc/noise.txt

@@ -30,6 +30,8 @@ SUPPLIES = tuple(round(2.5 + 0.25 * step, 2) for step in range(13))
 PSRR_FREQUENCY = 10e3
 PSRR_SWEEP_HZ = (10.0, 10e6)
 PSRR_POINTS_PER_DECADE = 10
+NOISE_SWEEP_HZ = (0.1, 100e3)
+NOISE_POINTS_PER_DECADE = 20
 
 # limits of a started part
 VREF_TOLERANCE = 0.10
@@ -230,6 +232,35 @@ wrdata {table} vref_re vref_im vdd_re vdd_im
 """
 
 
+def noise_deck(setup: Setup, code: int, temp: float, vdd: float, spectrum: str, breakdown: str,
+               start: float, stop: float, points: int) -> str:
+    """Operating point, then the output noise of VREF swept by decades. The spectrum goes to a
+    table and the integrated noise of every source to a breakdown file."""
+    if not 0 < start < stop or points < 1:
+        raise BenchError(f"noise sweep from {start:g} to {stop:g} Hz at {points} points a decade "
+                         "is empty")
+    circuit = _circuit(setup, code, temp, vdd, "vsupply vsup 0 dc {vdd} ac 1",
+                       f"output noise from {start:g} to {stop:g} Hz")
+    return circuit + f"""
+* KLU breaks .noise, so this deck takes the sparse solver
+.options sparse
+
+.control
+set wr_singlescale
+op
+let op_vref_v = v(vref)
+let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
+print op_vref_v op_core_drop_v
+noise v(vref) vsupply dec {points} {start:g} {stop:g} 1
+setplot noise1
+wrdata {spectrum} onoise_spectrum
+setplot noise2
+print all > {breakdown}
+.endc
+.end
+"""
+
+
 def op_deck(setup: Setup, code: int, temp: float, vdd: float) -> str:
     """Operating point of the part at a DC supply."""
     circuit = _circuit(setup, code, temp, vdd, "vsupply vsup 0 dc {vdd}", "operating point")
@@ -424,3 +455,34 @@ def psrr_sweep(setup: Setup, temp: float, vdd: float, start: float = PSRR_SWEEP_
     frequency, vref_re, vref_im, vdd_re, vdd_im = spice.read_table(stale, 5)
     curve = measure.psrr_curve_db(frequency, vref_re, vref_im, vdd_re, vdd_im)
     return PsrrCurve(trim=trimmed, frequency_hz=tuple(frequency), psrr_db=tuple(curve))
+
+
+@dataclass(frozen=True)
+class NoiseRun:
+    started: Point
+    frequency_hz: tuple
+    density: tuple
+    breakdown: str
+
+
+def noise_sweep(setup: Setup, code: int, temp: float, vdd: float, start: float = NOISE_SWEEP_HZ[0],
+                stop: float = NOISE_SWEEP_HZ[1], points: int = NOISE_POINTS_PER_DECADE) -> NoiseRun:
+    """Output noise density of VREF at one code, from the same started state as the AC benches."""
+    started = transient_point(setup, code, temp, vdd, "noise_started")
+
+    spectrum = setup.folder / "noise_spectrum.txt"
+    breakdown = setup.folder / "noise_breakdown.txt"
+    for stale in (spectrum, breakdown):
+        if stale.exists():
+            stale.unlink()
+    deck = noise_deck(setup, code, temp, vdd, spectrum.name, breakdown.name, start, stop, points)
+    log = spice.run(deck, setup.folder, "noise")
+    if "using sparse" not in log.lower():
+        raise BenchError("the noise run did not report the sparse solver, and KLU breaks .noise")
+    _operating_point(spice.read_values(log, ("op_vref_v", "op_core_drop_v")), started, "noise")
+
+    frequency, density = spice.read_table(spectrum, 2)
+    if not breakdown.is_file():
+        raise BenchError(f"ngspice wrote no noise breakdown {breakdown}")
+    return NoiseRun(started=started, frequency_hz=tuple(frequency), density=tuple(density),
+                    breakdown=breakdown.read_text())
