@@ -38,6 +38,8 @@ def main() -> int:
         return 1
 
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    lowest = min(point.vref_v for outcome in outcomes.values() for point in outcome.points)
+    highest = max(point.vref_v for outcome in outcomes.values() for point in outcome.points)
     for (corner, outcome), colour in zip(outcomes.items(), COLOURS):
         temp = kit.corners()[corner]["temp"]
         line = outcome.figures["line_mv_per_v"]
@@ -49,10 +51,14 @@ def main() -> int:
     axis.set_xlabel("VDD (V)")
     axis.set_ylabel("VREF (V)")
     axis.ticklabel_format(axis="y", useOffset=False)
+
+    # headroom above the curves for the legend
+    span = highest - lowest
+    axis.set_ylim(lowest - 0.05 * span, highest + 0.4 * span)
     axis.set_title("Trimmed VREF against supply, line regulation in the legend\n"
                    "schematic, scripts/plot_line.py", fontsize=10)
     axis.grid(True, alpha=0.3)
-    axis.legend(loc="center right", fontsize=8)
+    axis.legend(loc="upper left", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "vref_supply.png")
     return 0

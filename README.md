@@ -116,10 +116,14 @@ with high res, seed 3) and of the 200 samples 6.66%, with the untrimmed VREF spr
 0.49% (one sigma). The longest start-up of the sweep is 42.5 µs, and the largest overshoot
 2.1%, when the supply returns from a dip to 1.8 V at slow_cold.
 
-Plots, each made by the script named in its title at tt on the schematic:
-doc/vref_temperature.png (trimmed VREF against temperature), doc/startup.png (start-up from
-10 µs ramps to 2.5, 3.6 and 5.5 V), doc/loop_gain.png (loop gain and phase at codes 0 and
-63) and doc/psrr.png (PSRR after trim from 10 Hz to 10 MHz).
+Plots, each made on the schematic by the script named in its title:
+doc/vref_temperature.png (trimmed VREF against temperature at tt, slow_cold and fast_hot),
+doc/startup.png (start-up from 10 µs ramps to 2.5, 3.6 and 5.5 V at tt), doc/loop_gain.png
+(loop gain and phase at codes 0 and 63 at tt) and doc/psrr.png (PSRR after trim from 10 Hz
+to 10 MHz at tt).
+
+doc/datasheet.md gathers the figures after trim, every curve (with VREF against supply and
+the trim transfer) and the output noise estimate of doc/noise.txt.
 
 doc/design_review.rst holds the project's table of the review findings (DR1 to DR9, RV1 to
 RV7, RP1 to RP5) with the run that covers each, and doc/design_notes.rst the design failures
@@ -176,7 +180,8 @@ job's figures come from the extracted core and ladder, so `make typical` builds 
 
 Other targets: `make netlists` rewrites the generated netlists, `make fit` the core fit,
 `make ladder-switches` the switch record, `make operating-point` the operating-point report,
-`make plots` the three plots, `make psrr-sweep` the PSRR table and its plot, `make layout`
+`make plots` the three plots, `make psrr-sweep` the PSRR table and its plot,
+`make datasheet-plots` every curve of the datasheet, `make noise` the noise record, `make layout`
 the drawn leaves and `make layout-plots` their pictures, with $PYTHON_EXE as a Python that
 has the klayout module. The records too long for CI are `make crossings` (about 10 min on two
 ngspice processes), `make mismatch` (about 5 min), `make startup-sweep` (about 15 min) and

@@ -1,0 +1,200 @@
+# ostrimref datasheet
+
+ostrimref is a trimmed 1.2 V voltage reference hard macro on SKY130 for an always-on domain
+that runs straight from a battery cell. It uses only the 5 V g5v0d10v5 MOS, res_high_po
+resistors and MIM capacitors. A weak-inversion peaking current mirror makes a core voltage
+near 1.105 V with zero tempco close to 27 °C. A unit-matched tap takes 331/400 of it, and a
+two-stage Miller amplifier scales the tap to 1.2 V through a feedback divider whose bottom leg
+holds a 6-bit binary trim ladder. The trim is set once, at 27 °C and 3.6 V. The macro has no
+clock and no logic, and each TRIM pin drives its ladder switch directly.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 2.5 to 5.5 V, straight from the cell |
+| VSS | ground | substrate and every NMOS body |
+| VREF | output | 1.2 V after trim |
+| TRIM0 to TRIM5 | input | static trim code, TRIM0 the least significant bit. Code 0 gives the lowest VREF and code 63 the highest. |
+
+## Operating range
+
+| Parameter | Range |
+|---|---|
+| Supply VDD | 2.5 to 5.5 V |
+| Temperature | -40 to 125 °C |
+| Load on VREF | 10 pF and one CMOS gate, with no DC load |
+| TRIM0 to TRIM5 | held at VSS or VDD |
+| Trim condition | 27 °C and 3.6 V |
+
+The benches feed VDD through 1 Ω and each TRIM pin through 1 kΩ, and load VREF with 10 pF
+and the gate of a W/L 10/1 nfet_g5v0d10v5.
+
+## Electrical characteristics
+
+Apart from the untrimmed VREF and the trim spare, every figure below is taken after the part
+was trimmed at 27 °C and 3.6 V with the production code pick. The three corners of the
+specification are:
+
+| Corner | Process | Resistors and capacitors | Temperature | VDD |
+|---|---|---|---|---|
+| tt | tt | typical | 27 °C | 3.6 V |
+| slow_cold | ss | high | -40 °C | 2.5 V |
+| fast_hot | ff | low | 125 °C | 5.5 V |
+
+VREF, the untrimmed VREF and the trim spare are taken at 27 °C and 3.6 V on each corner's
+process, the start-up times at the corner's temperature and the supply that their row names,
+and every other figure at the corner's own temperature and supply. The figures come from
+these runs:
+
+| Run | Command | Commit | What is simulated |
+|---|---|---|---|
+| A | `signoff run signoff/ostrimref.toml -j 6` | bdf5d8a | extracted core and ladder, schematic amplifier and start-up leg |
+| B1 | `signoff sim -j 2 --out build/sim_current_sc signoff/ostrimref.toml current --corner slow_cold --at temp=-40 --at vdd=2.5` | 5d9a0c5 | as run A |
+| B2 | `signoff sim -j 2 --out build/sim_current_fh signoff/ostrimref.toml current --corner fast_hot --at temp=125 --at vdd=5.5` | 5d9a0c5 | as run A |
+| C | `make datasheet-plots` | 5d9a0c5 | schematic |
+| D | `make noise` | 5d9a0c5 | schematic |
+
+The netlists, benches and layout scripts are the same at both commits. Run A is the sign-off
+run of the README, which ends in SIGNOFF OPEN with every failure on signoff/pending.
+
+| Parameter | Condition | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|---|
+| VREF after trim (V) | 27 °C, 3.6 V | 1.1952 to 1.2048 | 1.20128 (code 42) | 1.19830 (code 39) | 1.19925 (code 43) | A |
+| VREF before trim, code 41 (V) | 27 °C, 3.6 V | | 1.1979 | 1.2050 | 1.1925 | A |
+| Trim spare, worst of 16 mismatch samples (%) | 27 °C, 3.6 V | at least 1 | 7.17 | 6.64 | 6.72 | A |
+| Tempco, box method (ppm/°C) | -40 to 125 °C | at most 200 (stretch 100) | 16.4 | 14.6 | 50.2 | A |
+| Line regulation (mV/V) | 2.5 to 5.5 V | at most 8 | 0.42 | 0.46 | 0.52 | A |
+| PSRR at 10 kHz (dB) | 10 pF load | at least 30 (stretch 40) | 46.6 | 41.8 | 46.8 | A |
+| Supply current at code 63 (µA) | | at most 16 at tt | 12.35 | 9.17 | 17.28 | A, B1, B2 |
+| Start-up time (µs) | 10 µs ramp to 2.5 V, to within 1% | at most 200 | 35.0 | 45.0 | 27.7 | A |
+| Start-up time (µs) | 10 µs ramp to 3.6 V and to 5.5 V | at most 200 | 24.7 and 19.6 | 27.2 and 21.6 | 21.7 and 18.0 | A |
+| Start-up overshoot (%) | ramps to 2.5, 3.6 and 5.5 V | at most 5 | below 1e-7 | below 1e-7 | below 1e-7 | A |
+| Phase margin (°) | 10 pF, worse of codes 0 and 63 | at least 55 | 65.9 | 68.7 | 61.8 | A |
+| Loop unity-gain frequency (MHz) | 10 pF, code 63 | | 0.48 | 0.36 | 0.60 | A |
+| Model against transistors (mV) | -40 to 125 °C | at most 1.5 | | | | |
+
+**Placeholder:** the model's figures go in the last row when the Verilog-A model lands.
+
+Every binding row and both stretch rows are met at every corner. The PSRR stretch row has the
+least margin, 1.8 dB at slow_cold, where the core's share through its mirror gate sets the
+total. The specification states the supply current at tt only. Note that at fast_hot the
+macro draws 17.3 µA at code 63, where the ladder current is largest.
+
+The schematic records beyond the three corners give:
+
+| Figure | Value | Record |
+|---|---|---|
+| Trim spare at nine process, resistor, temperature and supply crossings, with 16 samples at sf and fs | worst 2.59% (sf, high resistors, seed 3) | doc/crossings.txt, `make crossings`, spice/ at bdf5d8a |
+| Untrimmed VREF over 200 mismatch samples at tt | sigma 0.485%, worst spare 6.66% | doc/mismatch.txt, `make mismatch`, spice/ at 6ed25fd |
+| Start-up on 10 µs, 1 ms and 10 ms ramps, after supply dips and after VCORE is pulled low | longest 42.5 µs, largest overshoot 2.1% (slow_cold, after a dip to 1.8 V) | doc/startup_sweep.txt, `make startup-sweep`, spice/ at 6ed25fd |
+
+## Output noise
+
+| Figure at tt, 27 °C, 3.6 V, code 42 | Value | Run |
+|---|---|---|
+| Spot density at 1 kHz | 535 nV/√Hz | D |
+| 0.1 Hz to 10 Hz | 17.2 µV rms | D |
+| 10 Hz to 100 kHz | 110 µV rms | D |
+
+These are estimates from a .noise run of the whole macro on the schematic. The run sits at
+code 0, where no trim switch is on, because the kit gives a fully-on nfet_g5v0d10v5 negative
+thermal noise and .noise would then read low (RP5 in the design review). We scale the result
+by G(42)/G(0) = 1.087 to the trimmed code. The core makes 86% of the output noise power (its
+MOS 48%, its resistors 38%), the amplifier 12% and the ladder 2%. The kit's res_high_po has
+no 1/f noise, so the low band holds the MOS 1/f noise and the resistors' thermal noise only.
+doc/noise.txt holds the run's checks and the spectrum.
+
+![Output noise](output_noise.png)
+
+## Curves
+
+All curves come from run C on the schematic. The title of each plot names the script that
+draws it.
+
+VREF after trim against temperature at the three corners, each at its own supply. The box
+tempco is 16.5 ppm/°C at tt, 14.2 at slow_cold and 50.9 at fast_hot. At fast_hot the low
+resistor card moves the zero-tempco point, and a single-temperature trim cannot remove that
+slope (design notes, Open observations).
+
+![VREF against temperature](vref_temperature.png)
+
+VREF after trim against supply at the three corners, each at its own temperature. The line
+regulation is 0.42, 0.46 and 0.52 mV/V, and the curves steepen above 5 V.
+
+![VREF against supply](vref_supply.png)
+
+The trim transfer at tt, 27 °C and 3.6 V. The dots are the transistors at every code, and
+the line is the law scaled from one measurement at code 41 (1.19801 V). The range runs from
+1.10541 V at code 0 to 1.29782 V at code 63. The transistors stay within 0.05 mV (0.0044%) of
+the law at every code, and the largest step is 0.458%, from code 62 to 63.
+
+![Trim transfer](trim_transfer.png)
+
+PSRR against frequency at tt after trim (code 42), with a 10 pF load. It is 75 dB at low
+frequency and 48.2 dB at 10 kHz, and it falls to its lowest, 12.9 dB, near 1.3 MHz, beyond
+the loop's unity gain.
+
+![PSRR against frequency](psrr.png)
+
+Start-up from 10 µs supply ramps at tt, at the untrimmed code 41. VREF settles without
+overshoot at 2.5, 3.6 and 5.5 V.
+
+![Start-up](startup.png)
+
+Loop gain at tt with a 10 pF load, from a Tian probe at fb. Code 0 gives 0.55 MHz and 67.7°
+of phase margin, code 63 gives 0.48 MHz and 78.5°.
+
+![Loop gain](loop_gain.png)
+
+## Layout
+
+The core and the trim ladder are drawn in Magic from the kit's device generators. The
+amplifier and the start-up leg are not drawn. Both drawn blocks were checked by their own
+sign-off runs at commit bdf5d8a, which end in SIGNOFF PASS.
+
+| Item | Core | Ladder |
+|---|---|---|
+| Size | 130.9 × 266.3 µm (34,870 µm²) | 124.4 × 122.6 µm (15,253 µm²) |
+| DRC | no violation | no violation |
+| LVS | match, 6 ports | match, 9 ports |
+| Wiring capacitance | 1,274 fF, of which 61.8 fF on the mirror gate | 627 fF, of which 13.2 fF on fb |
+| Command | `signoff run signoff/ostrimref_core.toml` | `signoff run signoff/ostrimref_ladder.toml` |
+
+The peaking pair is one common-centroid array, R1 and R are interdigitated, and every
+ladder segment has its centroid at the centre of the array.
+
+![Core layout](ostrimref_core_layout.png)
+
+![Ladder layout](ostrimref_ladder_layout.png)
+
+## Trimming
+
+Each part is trimmed once, at 27 °C and 3.6 V:
+
+1. Power the part with the TRIM pins at code 41 (TRIM0, TRIM3 and TRIM5 high) and measure VREF.
+2. Run `python3 -m ostrimref.trim` on the measurement. It picks the code whose VREF the law puts
+   nearest 1.2 V.
+3. Set the TRIM pins to that code and measure VREF again. It must lie within ±0.4% of 1.2 V.
+
+**Placeholder:** the measurement file format of `python3 -m ostrimref.trim` is described here
+when the procedure lands.
+
+The law scales the measured VREF by G(code)/G(41), with G(code) = 1 + 26/Rbot and Rbot in ladder
+units. Rbot counts the 62 fixed units, the units of every open segment (1, 2, 4, 8, 16 and 32
+for TRIM0 to TRIM5) and 0.0243 units (101.9 Ω) for each switch that is on. For example, the tt
+schematic reads 1.19801 V at code 41 and gets code 42, which the law puts at 1.20142 V. A
+part whose 1.2 V lies outside the trim range is clamped at code 0 or 63 and reported as a trim
+failure.
+
+## Open items
+
+These stand on signoff/pending:
+
+| Item | State |
+|---|---|
+| Model against transistors (model_agreement) | no figure, because the Verilog-A model, its fit and its bench are not built |
+| Planted circuit fault in the model's path | not built |
+| Trim yield over many dies | not run |
+| Production trim procedure and its three tests | not built |
+| Planted fault hold_switch_removed | not caught, because without the switch that lifts hi during the hold the part still starts on 10 µs and 1 ms ramps at every corner |
