@@ -86,3 +86,17 @@ tempco-split:
 # production trim on 10,000 model dies, written to doc/trim_yield.txt
 trim-yield:
 	$(PYTHON) scripts/trim_yield.py
+
+# datasheet
+.PHONY: datasheet-plots noise
+
+# every curve of doc/datasheet.md
+datasheet-plots: plots psrr-sweep
+	$(PYTHON) scripts/plot_line.py
+	$(PYTHON) scripts/plot_trim.py
+
+# output noise estimate at tt, and doc/output_noise.png
+noise:
+	mkdir -p build
+	$(PYTHON) scripts/noise.py > build/noise.txt
+	mv build/noise.txt doc/noise.txt
