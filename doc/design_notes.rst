@@ -89,7 +89,7 @@ Untrimmed window counted twice
    The first tap (332 of 400 units) placed the untrimmed VREF 0.5% above 1.2 V at code 41.
    The ladder law already gives an asymmetric span at code 41 (-7.7% and +8.4%), so the
    offset was counted twice. The fit now centres the untrimmed VREF in the window that the
-   law gives with 1% spare at both ends (1.2002 V), which asks for 331.5 units. We round
+   law gives with 1% spare at both ends (1.2002 V), which asks for 331.5 units. It is rounded
    down to 331 because the accuracy runs put the untrimmed slow_cold part 0.6% above tt and
    the fast_hot part 0.5% below it.
 
@@ -128,7 +128,7 @@ Zero on the second pole
 Supply ripple through Cc
    The first landing met the 30 dB PSRR row with 0.9 dB to spare at slow_cold. Above the
    dominant pole x follows VDD, so Cc draws jωCc·vdd from x, and the loop had to supply
-   it. We made three attempts at the 40 dB stretch row, all on the schematic:
+   it. Three attempts were made at the 40 dB stretch row, all on the schematic:
 
    1. Cc returned to the drain of a first-stage cascode (cascode compensation). The inner
       loop through the cascode reached 0 dB at 6.3 MHz with -220° of phase, and VREF lost

@@ -54,8 +54,9 @@ Review of the plan
      - M2 and M3 at L = 8 µm, M2 256 µm², PMOS mirror devices 160 µm², amplifier loads of at
        least 72 µm². The tap centres the untrimmed VREF in the window that the ladder law
        gives, with 1% spare at both ends.
-     - trimrange bench with 16 samples at every corner. The 200-sample run and the crossing
-       sweep with sf and fs are not built yet (pending).
+     - trimrange bench with 16 samples at every corner; doc/mismatch.txt (200 samples at tt,
+       ``make mismatch``) and doc/crossings.txt (sf and fs with both resistor extremes,
+       ``make crossings``).
    * - DR5
      - Phase margin falls at fast_hot and at code 0, where gm1 is highest, Cc smallest and
        β largest.
@@ -80,15 +81,17 @@ Review of the plan
      - moderate
      - W/L 20/0.5 switches: 152 Ω at slow_cold (0.06% of Rbot), 1.2 nA off at fast_hot
        (scripts/ladder_ron.py, doc/ladder_switches.txt). Ron enters the law.
-     - accuracy bench; tempco bench at fast_hot; the model agreement row (pending with the
-       model).
+     - accuracy bench; tempco bench at fast_hot; the model bench, whose ladder fit carries
+       Ron with its temperature and supply terms, and its model_agreement row.
    * - DR8
      - The start-up time is measured against the run's own final VREF, so a wrong final
        state still passes.
      - minor
      - The startup bench prints startup_us only when the final VREF lies inside the trim
        range that the ladder law gives (1.108 to 1.301 V at code 41).
-     - startup bench. Its planted fault comes with the planted faults (pending).
+     - startup bench. Its planted fault, the hold's switch on hi removed
+       (tests/faults/hold_switch_removed.patch), is not caught and stands as a listed miss on
+       signoff/pending.
    * - DR9
      - The ladder current changes with the code, so a budget at one code is low.
      - minor
@@ -156,7 +159,8 @@ start-up leg from their schematics.
        and tilts VCORE, while the ff MOS card alone gives 8.6 ppm/°C (doc/tempco_split.txt,
        schematic, untrimmed).
      - tempco bench at every corner; doc/tempco_split.txt (``make tempco-split``). The model
-       carries the tempco per corner (pending with the model).
+       is fitted per corner, and the model bench prints its own tempco beside the
+       transistors' (model_tempco_ppm).
    * - RV5
      - The window was checked at three corners with 16 samples. The skew corners were not
        run.
@@ -205,7 +209,8 @@ Review of the plan for the layout, the model and the procedure
      - serious
      - The model bench trims the transistors once and runs the model at that code and at
        codes 0 and 63, printing the model's own pick without gating on it.
-     - the model bench (pending with the model).
+     - the model bench (benches/model.py), which prints the transistors' code and the model's
+       own pick (model_code) apart, at every corner.
    * - RP2
      - Once the core and the ladder are drawn, signoff simulates their extracted netlists, so
        a patch to their schematics reaches no bench.
@@ -215,7 +220,9 @@ Review of the plan for the layout, the model and the procedure
        phase margin row. A second fault, the hold's hi switch removed, is not caught and is a
        listed miss in signoff/pending. The layout fault is a missing via on the ladder's
        tap-3 bus (tests/faults/ladder_missing_via.patch), caught by LVS. The model's fault
-       comes with the model.
+       is in the start-up leg, which no block fit of the model includes: the kick mirror
+       drawn at the shortest length leaks from pgate at 125 °C
+       (tests/faults/kick_short_length.patch), caught by model_agreement at fast_hot.
      - the [[fault]] entries of signoff/ostrimref.toml and signoff/ostrimref_ladder.toml.
    * - RP3
      - A line term fitted from the core alone misses the amplifier's supply dependence at
@@ -223,7 +230,8 @@ Review of the plan for the layout, the model and the procedure
      - serious
      - The model's supply term is fitted from the amplifier with its ladder too, quadratic in
        VDD per temperature.
-     - the model bench (pending with the model).
+     - the model bench at every corner, whose error_mv is taken at the corner's supply and at
+       3.6 V (error_supply_mv, error_3v6_mv).
    * - RP4
      - A 512/8 cascode for RV1 would put about 0.29 pF on pcas and cost about 1.3 dB of PSRR
        at slow_cold.
@@ -236,4 +244,5 @@ Review of the plan for the layout, the model and the procedure
        so .noise reads low or NaN.
      - moderate
      - The noise run takes code 0 with the sparse solver and scales by G(code)/G(0).
-     - the datasheet's noise run (pending with the datasheet).
+     - ``make noise`` (scripts/noise.py, doc/noise.txt), which also checks that the poly
+       resistors make noise; the datasheet's noise table.

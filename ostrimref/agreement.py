@@ -105,9 +105,11 @@ def transistor_deck(setup: Setup, points, state: str = "", start: str = "") -> s
     control = "\n".join(lines)
     circuit = _circuit(setup, f"xdut vdd_pin 0 vref t0 t1 t2 t3 t4 t5 ostrimref\n{start}", points[0],
                        "operating points against the model")
+    # The state run keeps every node, since 'print all' prints only the saved ones.
+    save = "" if state else "save v(vref) v(xdut.xcore.a) v(xdut.xcore.b)"
     return circuit + f"""
 .control
-save v(vref) v(xdut.xcore.a) v(xdut.xcore.b)
+{save}
 {control}
 .endc
 .end

@@ -509,7 +509,7 @@ xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 {start}
 
 .control
-save v(vref) v(fb) v(vtap)
+{"" if state else "save v(vref) v(fb) v(vtap)"}
 {control}
 .endc
 .end

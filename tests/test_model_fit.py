@@ -296,3 +296,17 @@ def test_compiled_model_gives_the_fits_vref(tmp_path):
     for code, temp, vdd in ((0, -40.0, 2.5), (42, 27.0, 3.6), (63, 125.0, 5.5), (21, 90.0, 4.2)):
         expected = model.vref(code, temp, vdd)
         assert compiled_vref(tmp_path, model, code, temp, vdd) == pytest.approx(expected, abs=1e-6)
+
+
+def test_state_runs_keep_every_node_for_the_nodesets(tmp_path):
+    """'print all' prints only saved vectors, so a state run that saves a few nodes gives
+    nodesets that steer nothing and leaves every operating point to gmin stepping."""
+    from ostrimref.bench import Setup
+    setup = Setup(header="* header", netlist="* cells", folder=tmp_path)
+    points = [(42, 27.0, 3.6), (0, 125.0, 5.5)]
+    state = agreement.transistor_deck(setup, points, state="state.txt")
+    assert "print all > state.txt" in state
+    assert "\nsave " not in state
+    assert "\nsave " in agreement.transistor_deck(setup, points, start="")
+    amplifier = model_fit.amplifier_deck(setup, [(27.0, 3.6, 0.91, 1e-6)], state="amp.txt")
+    assert "print all > amp.txt" in amplifier and "\nsave " not in amplifier

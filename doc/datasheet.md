@@ -99,7 +99,7 @@ The schematic records beyond the three corners give:
 
 These are estimates from a .noise run of the whole macro on the schematic. The run sits at
 code 0, where no trim switch is on, because the kit gives a fully-on nfet_g5v0d10v5 negative
-thermal noise and .noise would then read low (RP5 in the design review). We scale the result
+thermal noise and .noise would then read low (RP5 in the design review). The result is scaled
 by G(42)/G(0) = 1.087 to the trimmed code. The core makes 86% of the output noise power (its
 MOS 48%, its resistors 38%), the amplifier 12% and the ladder 2%. The kit's res_high_po has
 no 1/f noise, so the low band holds the MOS 1/f noise and the resistors' thermal noise only.

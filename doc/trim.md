@@ -3,7 +3,7 @@
 Each part is trimmed once, at 27 °C and 3.6 V, by setting the six TRIM pins. The code only
 changes the gain of the output stage, G(code) = 1 + Rtop/Rbot(code), so VREF at any code is
 G(code)·VTAP. One reading at a known code therefore gives the part's VTAP, and the trim law
-gives the code whose VREF lies closest to 1.2 V. We use the exact law of ostrimref/ladder.py
+gives the code whose VREF lies closest to 1.2 V. The procedure uses the exact law of ostrimref/ladder.py
 (unit counts plus popcount(code)·Ron) rather than a straight line, because the steps grow with
 the code.
 
@@ -86,7 +86,7 @@ samples of doc/mismatch.txt. Its ladder gets its own res_high_po_1p41 units, dra
 unit sigma that the script measures from seeded ngspice mismatch runs of the ladder netlist,
 and six switches drawn between the tt and slow_cold on-resistances of
 doc/ladder_switches.txt. So a die can fail on the law's own error and not only on range. The
-die is read at code 41 with a meter error of up to ±0.5 mV (our assumption for the tester,
+die is read at code 41 with a meter error of up to ±0.5 mV (an assumed tester accuracy,
 not a measured figure), `pick_code` picks the code with the nominal law, and the die's own
 ladder gives its trimmed VREF.
 
