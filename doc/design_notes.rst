@@ -169,6 +169,29 @@ Offset of the first mirror
    The 24/3 mirror gave an offset sigma of 2.09 mV (40 seeded samples at tt). The 28/3.5
    mirror (98 µm²) gives 1.81 mV and costs 1.2° of margin.
 
+Model
+-----
+
+Operating points left to gmin stepping
+   The model bench holds its transistor sweep (114 operating points at three codes,
+   19 temperatures and two supplies) against nodesets from one run of the first point. That
+   run saved only VREF and the core's two R nodes, and 'print all' prints only the saved
+   vectors, so the nodesets named three nodes and steered nothing. Every operating point
+   fell back to gmin stepping: 2 min 13 s at tt, and at slow_cold the sweep had run for
+   4.5 min when it was stopped (``signoff sim -j 1 signoff/ostrimref.toml model --corner
+   slow_cold``, before commit 2332d1b). The amplifier's state run had the same fault. Both
+   state runs now save every node; tests/test_model_fit.py holds it.
+
+Model optimistic on supply ripple
+   The model bench's PSRR at 10 kHz reads 49.8, 44.2 and 51.4 dB at tt, slow_cold and
+   fast_hot against 46.6, 41.8 and 46.8 dB from the transistors (the model bench at commit
+   2332d1b and the sign-off run at bdf5d8a). The ripple term is fitted from the core alone,
+   with a DC source on its bias output, and from the amplifier with its ladder fed from an
+   ideal bias current, and it adds the two shares. Those two ideal sources are where the
+   fit's blocks differ from the macro, but which of them loses the 2.4 to 4.6 dB was not run
+   apart. The row on the model judges DC VREF only, so the datasheet tells the user to take
+   the transistor figures for a ripple budget.
+
 Open observations
 -----------------
 

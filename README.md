@@ -26,37 +26,14 @@ directly.
                                                            └─────────────┘
 ```
 
-## Pins
-
-| Pin | Direction | Description |
-|---|---|---|
-| VDD | supply | 2.5 to 5.5 V, straight from the cell |
-| VSS | ground | substrate and every NMOS body |
-| VREF | output | 1.2 V after trim, into 10 pF and a CMOS gate |
-| TRIM0 to TRIM5 | input | static trim code at VDD-referred levels; code 0 gives the lowest VREF and code 63 the highest |
-
-## Design
-
-| Item | Value (tt, 27 °C, 3.6 V) | Source |
-|---|---|---|
-| VCORE | 1.105 V | scripts/fit_core.py, doc/core_fit.txt |
-| Tap ratio a | 331/400 = 0.8275 (VTAP 0.915 V) | same |
-| R1/R | 24/8 = 3.00 (least-squares optimum 2.96) | same |
-| K3/K2 | 8 (16 and 2 units of W/L 16/8) | spice/ostrimref_core.spice |
-| ID | 0.85 µA | scripts/fit_core.py |
-| Gain at code 41 | 1.309, from 1.208 (code 0) to 1.418 (code 63) | ostrimref/ladder.py |
-| Step from code 62 to 63 | 0.46% | trimrange bench |
-
-The leaves are hand-written SPICE subcircuits in spice/, with the reason for each size beside
-the device. The resistor strings of the core and the whole ladder are typed out by
-scripts/gen_core_strings.py and scripts/gen_ladder.py from the unit counts in ostrimref/core.py
-and ostrimref/ladder.py. The same counts give the trim law that ostrimref/trim.py uses to pick
-the code from one measurement. doc/design_review.rst holds the review of the plan and
-doc/design_notes.rst the design failures met along the way.
+doc/datasheet.md is the datasheet: pins, operating range, the electrical table after trim at
+the three corners, the main curves, the output noise estimate, the behavioural model, the
+layout views and how to trim.
 
 ## Results
 
-Two runs give the figures below, both at commit bdf5d8a:
+Two runs give the figures below, both at commit bdf5d8a, and the model row comes from a
+third:
 
 - Extracted: `signoff run signoff/ostrimref.toml -j 6`, which simulates the core and the
   ladder from their extracted layouts (device parameters and wiring capacitance) and the
@@ -66,6 +43,9 @@ Two runs give the figures below, both at commit bdf5d8a:
 - Schematic: `signoff sim -j 5 --schematic signoff/ostrimref.toml accuracy tempco line psrr
   current startup loop trimrange`, which runs the same benches on every leaf's schematic.
   It is not a sign-off.
+- Model: `signoff sim -j 1 --out build/sim_model_CORNER signoff/ostrimref.toml model
+  --corner CORNER` at commit 2332d1b for each corner, with the core and the ladder extracted
+  as in the first run. The netlists and layout scripts are those of bdf5d8a.
 
 The benches that report a row after trim first trim the part at 27 °C and 3.6 V with the
 code pick of ostrimref/trim.py. The accuracy and trim-range rows are taken at 27 °C and
@@ -89,13 +69,13 @@ build/signoff/ostrimref/spec/values.csv.
 | Phase margin, worse of codes 0 and 63 (°) | 55 | 67.7 | 70.3 | 63.7 | 65.9 | 68.7 | 61.8 | loop |
 | Loop unity-gain frequency, code 63 (MHz) | | 0.48 | 0.36 | 0.60 | 0.48 | 0.36 | 0.60 | loop |
 | Trim spare, worst of 16 mismatch samples (%) | 1 | 6.92 | 6.60 | 6.46 | 7.17 | 6.64 | 6.72 | trimrange |
-| Model against transistors (mV) | 1.5 | not built | | | not built | | | model |
+| Model against transistors, -40 to 125 °C (mV) | 1.5 | not run | | | 0.46 | 0.55 | 0.49 | model |
 
 Every binding row is met at every corner with the core and the ladder extracted, and so
 are both stretch rows. The PSRR stretch row has the least to spare, 1.8 dB at slow_cold,
 where the core's share through pgate sets the total; the drawn core's wiring takes 0.9 dB
-of it. The model row has no bench yet. signoff/pending lists every row and part that is not
-met or not built.
+of it. The model agrees with the transistors within 0.55 mV at every corner. signoff/pending
+lists what is not met: one planted fault that no row catches.
 
 Records of the schematic, each written by the script named at its top, which also names the
 commit it ran at:
@@ -130,6 +110,34 @@ doc/design_review.rst holds the project's table of the review findings (DR1 to D
 RV7, RP1 to RP5) with the run that covers each, and doc/design_notes.rst the design failures
 met along the way.
 
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 2.5 to 5.5 V, straight from the cell |
+| VSS | ground | substrate and every NMOS body |
+| VREF | output | 1.2 V after trim, into 10 pF and a CMOS gate |
+| TRIM0 to TRIM5 | input | static trim code at VDD-referred levels; code 0 gives the lowest VREF and code 63 the highest |
+
+## Design
+
+| Item | Value (tt, 27 °C, 3.6 V) | Source |
+|---|---|---|
+| VCORE | 1.105 V | scripts/fit_core.py, doc/core_fit.txt |
+| Tap ratio a | 331/400 = 0.8275 (VTAP 0.915 V) | same |
+| R1/R | 24/8 = 3.00 (least-squares optimum 2.96) | same |
+| K3/K2 | 8 (16 and 2 units of W/L 16/8) | spice/ostrimref_core.spice |
+| ID | 0.85 µA | scripts/fit_core.py |
+| Gain at code 41 | 1.309, from 1.208 (code 0) to 1.418 (code 63) | ostrimref/ladder.py |
+| Step from code 62 to 63 | 0.46% | trimrange bench |
+
+The leaves are hand-written SPICE subcircuits in spice/, with the reason for each size beside
+the device. The resistor strings of the core and the whole ladder are typed out by
+scripts/gen_core_strings.py and scripts/gen_ladder.py from the unit counts in ostrimref/core.py
+and ostrimref/ladder.py. The same counts give the trim law that ostrimref/trim.py uses to pick
+the code from one measurement. doc/design_review.rst holds the review of the plan and
+doc/design_notes.rst the design failures met along the way.
+
 ## Trim
 
 Each part is trimmed once, at 27 °C and 3.6 V. VREF is read at code 41, and
@@ -139,6 +147,18 @@ that code against ±0.4% of 1.2 V. The exit status is 0 for a pass, 1 for a trim
 (clamped at code 0 or 63, or outside ±0.4%) and 2 for a measurement file that is missing,
 garbled or not taken at the trim condition, in which case nothing is written. doc/trim.md
 gives the file format. The command benches pick the code with the same function.
+
+## Model
+
+model/ostrimref.va is a Verilog-A model of VREF(T, VDD, code) for OpenVAF, with a supply
+ripple path of one pole; `make model` compiles it into build/ostrimref.osdi, which the
+sign-off configuration loads, and `make test` builds it from source. ostrimref/model_fit.py
+fits its coefficients at each corner from runs of the blocks (the core alone, the amplifier
+with its ladder fed with VTAP through the tap's resistance, and the ladder alone), never from
+the whole macro's VREF. The model bench (benches/model.py) trims the transistors once with
+the production code pick and compares the model with them at that code and at codes 0 and 63,
+from -40 to 125 °C, at the corner's supply and at 3.6 V. It prints the model's own code,
+tempco and PSRR beside the row without gating on them. doc/datasheet.md gives the figures.
 
 ## Layout
 
@@ -171,10 +191,13 @@ SIGNOFF PASS:
 | Block row | VCORE at 27 °C and 3.6 V in 1.033 to 1.188 V: 1.1051 V at tt, 1.1117 V at slow_cold, 1.1001 V at fast_hot | G against the law at codes 0 and 63 within ±0.1%: +0.0006% at tt, +0.0023% at slow_cold, −0.011% at fast_hot |
 | Planted fault | | a missing via on the tap-3 bus (tests/faults/ladder_missing_via.patch), caught by LVS |
 
-The whole macro's configuration carries two planted faults in the amplifier, which stays
-schematic: Cc returned to x past Rz (tests/faults/cc_without_rz.patch), caught by the phase
-margin row, and the removal of the hold's switch on hi (tests/faults/hold_switch_removed.patch),
-which no row catches and which stands as a listed miss on signoff/pending.
+The whole macro's configuration carries three planted faults in leaves that stay
+schematic. Two are in the amplifier: Cc returned to x past Rz (tests/faults/cc_without_rz.patch),
+caught by the phase margin row, and the removal of the hold's switch on hi
+(tests/faults/hold_switch_removed.patch), which no row catches and which stands as a listed
+miss on signoff/pending. The third is in the start-up leg, which no block fit of the model
+includes: the kick mirror drawn at the shortest length, whose kick device leaks from pgate at
+125 °C (tests/faults/kick_short_length.patch), caught by model_agreement at fast_hot.
 
 ## Use
 
@@ -189,7 +212,7 @@ make test       # the unit tests, then signoff run on each configuration in sign
 missing) and then runs `make test`, which builds both layouts before sign-off. The main
 job's figures come from the extracted core and ladder, so `make typical` builds them too.
 
-Other targets: `make netlists` rewrites the generated netlists, `make fit` the core fit,
+Other targets: `make model` compiles the Verilog-A model, `make netlists` rewrites the generated netlists, `make fit` the core fit,
 `make ladder-switches` the switch record, `make operating-point` the operating-point report,
 `make plots` the three plots, `make psrr-sweep` the PSRR table and its plot,
 `make datasheet-plots` every curve of the datasheet, `make noise` the noise record, `make layout`
@@ -205,7 +228,8 @@ ngspice processes), `make mismatch` (about 5 min), `make startup-sweep` (about 1
 | signoff | the project's sign-off; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on signoff/pending |
 | ngspice 45 | every simulation, one thread per run |
 | SKY130A under $PDK_ROOT | device models (sky130_fd_pr) |
-| Python 3.11 with NumPy, Matplotlib and pytest | trim law, benches, fit, plots and tests |
+| Python 3.11 with NumPy, Matplotlib and pytest | trim law, benches, fits, plots and tests |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | Magic 8.3 with the kit's magicrc | layout scripts, run in batch, and extraction inside signoff |
 | Netgen | LVS inside signoff |
 | KLayout | DRC inside signoff; its Python module draws the layout pictures |

@@ -54,8 +54,9 @@ these runs:
 | B2 | `signoff sim -j 2 --out build/sim_current_fh signoff/ostrimref.toml current --corner fast_hot --at temp=125 --at vdd=5.5` | 5d9a0c5 | as run A |
 | C | `make datasheet-plots` | 5d9a0c5 | schematic |
 | D | `make noise` | 5d9a0c5 | schematic |
+| E | `signoff sim -j 1 --out build/sim_model_CORNER signoff/ostrimref.toml model --corner CORNER`, once for each corner | 2332d1b | as run A for the transistors, and the Verilog-A model fitted from the same blocks |
 
-The netlists, benches and layout scripts are the same at both commits. Run A is the sign-off
+The netlists, benches and layout scripts are the same at all three commits. Run A is the sign-off
 run of the README, which ends in SIGNOFF OPEN with every failure on signoff/pending.
 
 | Parameter | Condition | Limit | tt | slow_cold | fast_hot | Run |
@@ -72,9 +73,7 @@ run of the README, which ends in SIGNOFF OPEN with every failure on signoff/pend
 | Start-up overshoot (%) | ramps to 2.5, 3.6 and 5.5 V | at most 5 | below 1e-7 | below 1e-7 | below 1e-7 | A |
 | Phase margin (°) | 10 pF, worse of codes 0 and 63 | at least 55 | 65.9 | 68.7 | 61.8 | A |
 | Loop unity-gain frequency (MHz) | 10 pF, code 63 | | 0.48 | 0.36 | 0.60 | A |
-| Model against transistors (mV) | -40 to 125 °C | at most 1.5 | | | | |
-
-**Placeholder:** the model's figures go in the last row when the Verilog-A model lands.
+| Model against transistors (mV) | -40 to 125 °C, codes trimmed, 0 and 63 | at most 1.5 | 0.46 | 0.55 | 0.49 | E |
 
 Every binding row and both stretch rows are met at every corner. The PSRR stretch row has the
 least margin, 1.8 dB at slow_cold, where the core's share through its mirror gate sets the
@@ -88,6 +87,40 @@ The schematic records beyond the three corners give:
 | Trim spare at nine process, resistor, temperature and supply crossings, with 16 samples at sf and fs | worst 2.59% (sf, high resistors, seed 3) | doc/crossings.txt, `make crossings`, spice/ at bdf5d8a |
 | Untrimmed VREF over 200 mismatch samples at tt | sigma 0.485%, worst spare 6.66% | doc/mismatch.txt, `make mismatch`, spice/ at 6ed25fd |
 | Start-up on 10 µs, 1 ms and 10 ms ramps, after supply dips and after VCORE is pulled low | longest 42.5 µs, largest overshoot 2.1% (slow_cold, after a dip to 1.8 V) | doc/startup_sweep.txt, `make startup-sweep`, spice/ at 6ed25fd |
+
+## Behavioural model
+
+model/ostrimref.va is a Verilog-A model of the macro for OpenVAF (`make model` compiles it into
+build/ostrimref.osdi). Its pins are those of the macro, and it gives
+
+    VREF = G(code) · (a · VCORE(T) + VOS(T) + L(T, VDD)) + ripple
+
+with VCORE(T) = A + B·T + C·T·ln T, the amplifier's offset VOS(T) quadratic in temperature,
+the supply term L quadratic in (VDD − 3.6 V) with each coefficient quadratic in temperature,
+G(code) the ladder's unit-count law with the on-resistance of each closed switch (itself
+with temperature and supply terms), and the supply ripple above DC through one pole, built
+from an internal node and ddt. A TRIM pin counts as high above half the supply.
+
+ostrimref/model_fit.py fits the coefficients at one corner from three runs of the blocks,
+never from the whole macro's VREF: the core alone over temperature and supply, the
+amplifier with its ladder fed with VTAP from a source through the tap's own resistance, and
+the ladder alone at ten codes. The model bench (benches/model.py, run E) then trims the
+transistors once with the production code pick and compares the model with them at that
+code and at codes 0 and 63, from −40 to 125 °C, at the corner's supply and at 3.6 V:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Largest difference, model minus transistors (mV), limit 1.5 | 0.46 | 0.55 | 0.49 |
+| at the corner's supply / at 3.6 V (mV) | 0.46 / 0.46 | 0.55 / 0.40 | 0.44 / 0.49 |
+| Trim code of the transistors / of the model's own pick | 42 / 42 | 39 / 39 | 43 / 43 |
+| Model's tempco after its own trim (ppm/°C) | 16.6 | 13.1 | 53.0 |
+| Model's PSRR at 10 kHz (dB) | 49.8 | 44.2 | 51.4 |
+| VCORE fit, rms residual (mV) | 0.19 | 0.19 | 0.19 |
+
+The model's PSRR at 10 kHz reads 2.4 to 4.6 dB above the transistors' (46.6, 41.8 and
+46.8 dB in run A), so it is optimistic on supply ripple: use the transistor figures of the
+table above for a ripple budget. The model is fitted per corner; the coefficients that run E
+fitted are printed in each corner's command.log under build/sim_model_CORNER.
 
 ## Output noise
 
@@ -177,8 +210,16 @@ Each part is trimmed once, at 27 °C and 3.6 V:
    nearest 1.2 V.
 3. Set the TRIM pins to that code and measure VREF again. It must lie within ±0.4% of 1.2 V.
 
-**Placeholder:** the measurement file format of `python3 -m ostrimref.trim` is described here
-when the procedure lands.
+A measurement file holds one `name = value` line each for `code`, `vref_v`, `temp_c` and
+`vdd_v`; doc/trim.md describes it in full. The command's exit status is 0 for a pass, 1 for
+a trim failure (clamped at code 0 or 63, or a second reading outside ±0.4%) and 2 for a file
+that is missing, garbled or not taken at 27 ± 2 °C and 3.6 ± 0.02 V, in which case it writes
+nothing.
+
+`make trim-yield` (scripts/trim_yield.py, doc/trim_yield.txt) trims 10,000 model dies with
+this procedure. Each die takes its untrimmed VREF from the spread of the crossing sweep and
+the 200-sample record, its own ladder unit mismatch and switch resistance, and a meter error
+of up to ±0.5 mV: all 10,000 land within ±0.4% of 1.2 V, the worst at +0.243%.
 
 The law scales the measured VREF by G(code)/G(41), with G(code) = 1 + 26/Rbot and Rbot in ladder
 units. Rbot counts the 62 fixed units, the units of every open segment (1, 2, 4, 8, 16 and 32
@@ -189,12 +230,14 @@ failure.
 
 ## Open items
 
-These stand on signoff/pending:
+signoff/pending holds what is not met. After the model, the procedure, the last planted fault
+and this datasheet, one item stands:
 
 | Item | State |
 |---|---|
-| Model against transistors (model_agreement) | no figure, because the Verilog-A model, its fit and its bench are not built |
-| Planted circuit fault in the model's path | not built |
-| Trim yield over many dies | not run |
-| Production trim procedure and its three tests | not built |
-| Planted fault hold_switch_removed | not caught, because without the switch that lifts hi during the hold the part still starts on 10 µs and 1 ms ramps at every corner |
+| Planted fault hold_switch_removed | not caught, because without the switch that lifts hi during the hold the part still starts on 10 µs and 1 ms ramps at every corner, as Cg pulls nd down on the ramp and starts the cascodes. It stays in the configuration as a listed miss. |
+
+Every binding and stretch row of the specification is met at every corner in run A and the
+model row in run E. The amplifier and the start-up leg are not drawn, so signoff labels the
+rows "met on the schematic": their figures count the extracted core and ladder but no
+wiring of the amplifier or of the start-up leg.
