@@ -39,7 +39,7 @@ third:
   ladder from their extracted layouts (device parameters and wiring capacitance) and the
   amplifier and the start-up leg from their schematics. signoff labels these rows "met on
   the schematic", because two leaves are not drawn. The run ends in SIGNOFF OPEN: every
-  failure stands on signoff/pending (the model row and a planted fault that is not caught).
+  failure stands on signoff/pending (a planted fault that no row catches).
 - Schematic: `signoff sim -j 5 --schematic signoff/ostrimref.toml accuracy tempco line psrr
   current startup loop trimrange`, which runs the same benches on every leaf's schematic.
   It is not a sign-off.
