@@ -89,7 +89,7 @@ Untrimmed window counted twice
    The first tap (332 of 400 units) placed the untrimmed VREF 0.5% above 1.2 V at code 41.
    The ladder law already gives an asymmetric span at code 41 (-7.7% and +8.4%), so the
    offset was counted twice. The fit now centres the untrimmed VREF in the window that the
-   law gives with 1% spare at both ends (1.2002 V), which asks for 331.5 units. We round
+   law gives with 1% spare at both ends (1.2002 V), which asks for 331.5 units. It is rounded
    down to 331 because the accuracy runs put the untrimmed slow_cold part 0.6% above tt and
    the fast_hot part 0.5% below it.
 
@@ -128,7 +128,7 @@ Zero on the second pole
 Supply ripple through Cc
    The first landing met the 30 dB PSRR row with 0.9 dB to spare at slow_cold. Above the
    dominant pole x follows VDD, so Cc draws jωCc·vdd from x, and the loop had to supply
-   it. We made three attempts at the 40 dB stretch row, all on the schematic:
+   it. Three attempts were made at the 40 dB stretch row, all on the schematic:
 
    1. Cc returned to the drain of a first-stage cascode (cascode compensation). The inner
       loop through the cascode reached 0 dB at 6.3 MHz with -220° of phase, and VREF lost
@@ -168,6 +168,29 @@ Wider second-stage device
 Offset of the first mirror
    The 24/3 mirror gave an offset sigma of 2.09 mV (40 seeded samples at tt). The 28/3.5
    mirror (98 µm²) gives 1.81 mV and costs 1.2° of margin.
+
+Model
+-----
+
+Operating points left to gmin stepping
+   The model bench holds its transistor sweep (114 operating points at three codes,
+   19 temperatures and two supplies) against nodesets from one run of the first point. That
+   run saved only VREF and the core's two R nodes, and 'print all' prints only the saved
+   vectors, so the nodesets named three nodes and steered nothing. Every operating point
+   fell back to gmin stepping: 2 min 13 s at tt, and at slow_cold the sweep had run for
+   4.5 min when it was stopped (``signoff sim -j 1 signoff/ostrimref.toml model --corner
+   slow_cold``, before commit 2332d1b). The amplifier's state run had the same fault. Both
+   state runs now save every node; tests/test_model_fit.py holds it.
+
+Model optimistic on supply ripple
+   The model bench's PSRR at 10 kHz reads 49.8, 44.2 and 51.4 dB at tt, slow_cold and
+   fast_hot against 46.6, 41.8 and 46.8 dB from the transistors (the model bench at commit
+   2332d1b and the sign-off run at bdf5d8a). The ripple term is fitted from the core alone,
+   with a DC source on its bias output, and from the amplifier with its ladder fed from an
+   ideal bias current, and it adds the two shares. Those two ideal sources are where the
+   fit's blocks differ from the macro, but which of them loses the 2.4 to 4.6 dB was not run
+   apart. The row on the model judges DC VREF only, so the datasheet tells the user to take
+   the transistor figures for a ripple budget.
 
 Open observations
 -----------------
