@@ -37,7 +37,7 @@ Impact ionization in the M3 cascode
    fell from 2.07 to 0.62 mV/V (line bench, ``make typical``).
 
 M3k gate on vcore
-   Our first M3k took its gate from vcore. The core then found a second state at
+   The first M3k took its gate from vcore. The core then found a second state at
    vcore = 0.83 V with ID at 0.14 µA, and because that lies above the start-up's sense
    threshold the kick stayed off. The two-diode stack biased from pgate does not have this
    state.

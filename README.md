@@ -47,6 +47,9 @@ third:
   --corner CORNER` at commit 2332d1b for each corner, with the core and the ladder extracted
   as in the first run. The netlists and layout scripts are those of bdf5d8a.
 
+The sign-off run of `make test` (.ci/run on a clean clone) at commit ffe6fbd printed the
+same extracted figures, the model row's included, in build/signoff/ostrimref/spec/values.csv.
+
 The benches that report a row after trim first trim the part at 27 °C and 3.6 V with the
 code pick of ostrimref/trim.py. The accuracy and trim-range rows are taken at 27 °C and
 3.6 V at each corner's process, the locked start-up row at 2.5 V, and the others at the

@@ -57,7 +57,9 @@ these runs:
 | E | `signoff sim -j 1 --out build/sim_model_CORNER signoff/ostrimref.toml model --corner CORNER`, once for each corner | 2332d1b | as run A for the transistors, and the Verilog-A model fitted from the same blocks |
 
 The netlists, benches and layout scripts are the same at all three commits. Run A is the sign-off
-run of the README, which ends in SIGNOFF OPEN with every failure on signoff/pending.
+run of the README, which ends in SIGNOFF OPEN with every failure on signoff/pending. The same
+run inside `make test` (.ci/run on a clean clone) at commit ffe6fbd printed the figures of
+runs A and E again, to the digits of the table.
 
 | Parameter | Condition | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
