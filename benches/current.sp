@@ -13,8 +13,8 @@ xdut vdd_pin 0 vref t0 t1 t2 t3 t4 t5 ostrimref
 .include load.spice
 
 .save v(vref) i(vsupply)
-* 20 ns maximum step, so the start-up is resolved (halving it changes nothing)
-.tran 20n 200u 0 20n
+* 10 ns through the start-up, as in the start-up bench
+.tran 10n 200u 0 10n
 .meas tran idd_late avg i(vsupply) from=150u to=200u
 .meas tran idd_ua param='-idd_late*1e6'
 .meas tran vref_late_v avg v(vref) from=150u to=200u

@@ -47,6 +47,14 @@ CROSSINGS = (
     Crossing("fs_res_low", "fs", "low", 27, 3.6, "fs with low res, trim condition"),
     Crossing("fs_res_high", "fs", "high", 27, 3.6, "fs with high res, trim condition"),
     Crossing("tt_cold_5v5", "tt", "typ", -40, 5.5, "tt, cold, highest supply"),
+    Crossing("sf_cold_2v5", "sf", "typ", -40, 2.5, "sf, cold, lowest supply"),
+    Crossing("sf_cold_5v5", "sf", "typ", -40, 5.5, "sf, cold, highest supply"),
+    Crossing("sf_hot_2v5", "sf", "typ", 125, 2.5, "sf, hot, lowest supply"),
+    Crossing("sf_hot_5v5", "sf", "typ", 125, 5.5, "sf, hot, highest supply"),
+    Crossing("fs_cold_2v5", "fs", "typ", -40, 2.5, "fs, cold, lowest supply"),
+    Crossing("fs_cold_5v5", "fs", "typ", -40, 5.5, "fs, cold, highest supply"),
+    Crossing("fs_hot_2v5", "fs", "typ", 125, 2.5, "fs, hot, lowest supply"),
+    Crossing("fs_hot_5v5", "fs", "typ", 125, 5.5, "fs, hot, highest supply"),
 )
 
 # figure, the row that holds it, and whether the figure must stay above (min) or below (max)
@@ -146,7 +154,10 @@ def main() -> int:
     revision = records.netlist_revision()
 
     jobs = [Job(crossing, name) for crossing in CROSSINGS for name in FIGURES]
-    skew = [crossing for crossing in CROSSINGS if crossing.process in ("sf", "fs")]
+    # The trim spare is taken at 27 C and 3.6 V, so only the skew crossings at that
+    # condition get mismatch samples; at the others they would repeat the same runs.
+    skew = [crossing for crossing in CROSSINGS
+            if crossing.process in ("sf", "fs") and crossing.temp == 27]
     jobs += [Job(crossing, "trimrange", seed) for crossing in skew for seed in SPARE_SEEDS]
     # longest first, so the two workers end together
     order = {"line": 0, "startup": 1, "loop": 2, "trimrange": 3}
