@@ -66,6 +66,7 @@ plots:
 	$(PYTHON) scripts/plot_tempco.py
 	$(PYTHON) scripts/plot_startup.py
 	$(PYTHON) scripts/plot_loop.py
+	$(PYTHON) scripts/plot_supply_event.py
 
 # records too long for CI, written to doc/
 crossings:
