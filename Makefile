@@ -2,7 +2,8 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/ostrimref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := accuracy tempco line psrr current startup loop trimrange model
+BENCHES := accuracy tempco line psrr current startup loop supply_events brownout trimrange model
+JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
 .PHONY: typical test unit signoff layout layout-plots netlists fit operating-point \
@@ -10,7 +11,7 @@ PYTHON_EXE ?= python3
 
 # the whole macro at the typical corner
 typical: layout model
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	signoff sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner tt
 
 test: unit model signoff
 
