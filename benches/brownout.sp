@@ -4,9 +4,9 @@
 
 .param code={code_nominal}
 
-* dip to {dip} V for 20 us, 1 us fall at 150 us, 1 us return at 171 us
+* dip from {vdd} to {dip} V for 20 us, 1 us fall at 150 us, 1 us return at 171 us
 .param dip=1.5
-vsupply vsup 0 pwl(0 0 10u 3.6 150u 3.6 151u {dip} 171u {dip} 172u 3.6)
+vsupply vsup 0 pwl(0 0 10u {vdd} 150u {vdd} 151u {dip} 171u {dip} 172u {vdd})
 rsupply vsup vdd_pin 1
 .include trim_pins.spice
 

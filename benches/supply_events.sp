@@ -4,15 +4,12 @@
 
 .param code={code_nominal}
 
-* event pairs: a step up at 150 us, the step back down at 250 us
-* 1: 2.5 <-> 3.5 V, 2: 3.5 <-> 4.5 V, 3: 4.5 <-> 5.5 V, each in 1 us
-* 4: 2.5 <-> 5.5 V in 10 us
-.param pair=1
-.param vlow={pair == 1 ? 2.5 : pair == 2 ? 3.5 : pair == 3 ? 4.5 : 2.5}
-.param vhigh={vlow + (pair == 4 ? 3 : 1)}
-.param edge={pair == 4 ? 10u : 1u}
+* a step of {step} V up from {vdd} at 150 us and back down at 250 us
+* Steps of 1 V take 1 us and the 3 V step takes 10 us.
+.param step=1
+.param edge={step > 2 ? 10u : 1u}
 
-vsupply vsup 0 pwl(0 0 10u {vlow} 150u {vlow} {150u + edge} {vhigh} 250u {vhigh} {250u + edge} {vlow})
+vsupply vsup 0 pwl(0 0 10u {vdd} 150u {vdd} {150u + edge} {vdd + step} 250u {vdd + step} {250u + edge} {vdd})
 rsupply vsup vdd_pin 1
 .include trim_pins.spice
 

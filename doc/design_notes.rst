@@ -192,6 +192,67 @@ Model optimistic on supply ripple
    apart. The row on the model judges DC VREF only, so the datasheet tells the user to take
    the transistor figures for a ripple budget.
 
+Output stage and hold at five corners
+-------------------------------------
+
+The figures in this section come from ``signoff sim`` runs of exploratory netlists of the
+amplifier and the start-up leg (schematic) with the core and the ladder extracted. Those
+netlists were not landed, and their decks and configurations were not kept. The figures of
+the landed design name their bench and configuration.
+
+Hold stuck at fs_cold
+   On a 10 µs ramp to 5.5 V at fs, -40 °C with low resistors, the landed hold never lets
+   go: VREF ends at 0.5 mV and the run prints no start-up time (``signoff sim
+   signoff/ostrimref_skew.toml startup --corner fs_cold --at vdd=5.5``). Its sink is a 20/1
+   device driven from the 20/4 bias diode, and at the skew corner the two lengths part, so
+   the sink carries less than the six-PMOS pull-up. The redesign below replaces it with a
+   supply lockout whose sink is four whole 20/4 units against a keeper that needs no bias.
+
+Supply steps through Cc
+   With the PMOS output device, x follows VDD, and Cc (2.05 pF to VREF) carries every supply
+   step onto VREF. A 1 V step in 1 µs moves VREF by up to 36% at tt, and the 3 V swing in
+   10 µs by 2.9% (supply_events bench, landed design). The first stage sinks about 0.5 µA,
+   so x slews at about 0.25 V/µs and M6 turns off on a fall. Even with x following VDD
+   exactly, Cc would inject 2 pC per volt into VREF, and the loop's 0.5 MHz unity gain leaves
+   about 50 mV of that. A more generous tail cannot cure it within the supply-current row.
+
+   1. A PMOS-input pair with an NMOS mirror load puts x on VSS and lets an NMOS
+      common-source device with a PMOS source drive VREF. The excursion fell to 0.6% to 1.3%
+      at tt, slow_cold, fast_hot and fs_cold. It was dropped, because the amplifier must have
+      NMOS inputs.
+   2. An NMOS pair with a PMOS diode on each side and copies onto x (one through an NMOS
+      mirror) keeps the NMOS inputs and still puts x on VSS. With eleven 16/8 PMOS source
+      units, Rz of twelve units and a 5.1 pF VTAP filter, the excursion was 0.37% to 1.19%
+      over the five corners, settling within 0.05%, the phase margin 58.6° to 75° and PSRR at
+      10 kHz 44.9 dB at slow_cold. The source is PTAT while the ladder's current is not, so
+      at cold code-63 parts M6 keeps only 0.8 to 1.5 µA, which sets the unit count, and at
+      fast_hot 5.5 V the macro drew 15.6 µA with the start-up leg described below.
+   3. The same stage with the lockout hold below. Its transient rows held, but its operating
+      points did not: the loop bench at tt found no unity-gain crossing, the psrr bench's AC
+      point sat at 1.139 V against 1.200 V after the ramp, and 7 of the 16 trim-range samples
+      at tt solved to VREF near 0 V. A bare operating point of the lockout's latch and the
+      core lands on the held or unstarted state, and nodesets on the core's and the hold's
+      nodes did not steer it. The locked rows that rest on operating points could not be
+      judged, so this attempt was not landed either.
+
+   The supply-step rows stay on signoff/pending with the landed design's figures.
+
+Hold on an NMOS output stage
+   Pulling x to VDD while held turns M6 on and holds VREF at VSS, but after the release x
+   has to slew 4.6 V at 5.5 V, and VREF overshot by 8% at fs_cold. Turning the PMOS source
+   off instead let VREF rise at 0.2 V/µs on a saturated first stage and overshoot by 20%.
+   Two diodes clamping x near 1.5 V during the hold gave 2.6% to 4.7% at fs_cold on the
+   schematic core and 8.1% with the extracted core, and the brown-out to 2.0 V peaked 6.1%
+   (tt) to 7.8% (fs_cold) over final, against 21% to 27% on the landed design.
+
+Start-up leg with no standing current
+   A cut-off latch behind the pull-up (a copy of the core current lifts it once the core
+   runs) and a re-arm branch of six long PMOS took the leg's standing current to 4 to 8 nA.
+   Transient start-up held, but with it and the amplifier of attempt 3 the operating points of the loop bench found an
+   unstarted core (VTAP 0.25 V at sf_hot) even with a shunt of 1 Tohm on every node and
+   nodesets on vcore, pgate and the latch, where the landed leg converged. The landed leg
+   stays, and its pull-up keeps the supply current at fast_hot above the 16 µA row.
+
 Open observations
 -----------------
 

@@ -246,3 +246,120 @@ Review of the plan for the layout, the model and the procedure
      - The noise run takes code 0 with the sparse solver and scales by G(code)/G(0).
      - ``make noise`` (scripts/noise.py, doc/noise.txt), which also checks that the poly
        resistors make noise; the datasheet's noise table.
+
+Review of the whole specification
+---------------------------------
+
+The macro as landed at commit 0e4fb1b was reviewed with the core and the ladder extracted,
+including probe transients at two skew corners that the sign-off corners leave out. The
+skew corners fs_cold (fs, -40 °C, 5.5 V, low passives) and sf_hot (sf, 125 °C, 2.5 V, high
+passives) are now a configuration of their own, signoff/ostrimref_skew.toml, and every new
+row below runs there and at the three locked corners in signoff/ostrimref.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 33 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV8
+     - At fs_cold on a 10 µs ramp to 5.5 V the output hold never lets go: VREF stays at
+       0 V. The hold's 20/1 sink, driven from the 20/4 bias diode, parts from it at the
+       skew corner and loses to the pull-up chain.
+     - critical
+     - Not landed. A supply lockout with hysteresis and a sink of four whole bias units
+       against a keeper released at every corner, but its latch made the operating points
+       of the loop, psrr and trim-range benches land on held or unstarted states (design
+       notes, "Output stage and hold at five corners").
+     - start-up and overshoot rows at fs_cold and sf_hot in signoff/ostrimref_skew.toml;
+       listed on signoff/pending.
+   * - RV9
+     - A 1 V supply step in 1 µs moves VREF by up to 36% at tt and a 3 V swing in 10 µs by
+       2.9%, because x follows VDD and Cc carries each step onto VREF.
+     - serious
+     - Not landed. An NMOS-input stage with its output on VSS and an NMOS output device
+       held every step within 1.2% over the five corners, but it needs the hold above,
+       whose operating points failed.
+     - supply_steps, supply_steps_settling, supply_swing and supply_swing_settling rows
+       (benches/supply_events.sp) at five corners; the rows that miss are on
+       signoff/pending. tests/test_event_decks.py checks the bench's measures.
+   * - RV10
+     - A brown-out from 3.6 V to 1.5 or 2.0 V lets VREF follow VDD and overshoot by 21% to
+       27% (tt) on the return.
+     - serious
+     - Not landed. The lockout hold of RV8 on the NMOS output stage brought the peak to
+       6.1% (tt) and 7.8% (fs_cold), still over the 5% row.
+     - brownout_peak and brownout_recovery rows (benches/brownout.sp) at five corners;
+       listed on signoff/pending.
+   * - RV11
+     - The start-up leg's and the hold's pull-up chains draw current for ever, and
+       fast_hot reaches 16.1 to 17.3 µA against 16 µA.
+     - moderate
+     - Not landed. A start-up leg with a cut-off latch drew 4 to 8 nA at rest, but with it
+       the loop bench's operating points found an unstarted core.
+     - supply_current_every_supply and supply_current rows (code 63, 2.5, 3.6 and 5.5 V)
+       at five corners, and the stretch row at tt; listed on signoff/pending.
+   * - RV12
+     - The core's ground returns through its guard rings, about 2 mV proportional to
+       temperature.
+     - moderate
+     - Open. It belongs to the top cell, where the core's VSS gets a metal return to the
+       pin.
+     - listed on signoff/pending.
+   * - RV13
+     - No planted fault aims at the hold's ratio, and one fault reaches its row only
+       through the 20-minute model bench.
+     - minor
+     - Open with the hold of RV8. The fault that draws the hold's sink as one bias unit
+       comes with that hold.
+     - listed on signoff/pending.
+
+Review of the plan for the output stage and the whole macro drawn
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 33 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RQ1
+     - A 1 V/µs fall asks about 2 µA of sink at x, and the first stage has 0.8 to 1.2 µA;
+       more standing current breaks the supply-current row and moves the unity gain onto
+       p2.
+     - critical
+     - Confirmed, and also found that Cc injects 2 pC per volt into VREF even when x follows
+       VDD. The attempts moved Cc off any node that follows VDD (design notes).
+     - the supply-step rows at five corners.
+   * - RQ2
+     - A hold gated off once the core runs fails the dip to 1.5 V, and a pull-up fed only
+       from a bias is zero on a slow ramp.
+     - critical
+     - The lockout attempt asserts below its trip point whatever the core does and keeps a
+       keeper that needs no bias.
+     - the brown-out rows; the slow ramps of ``make startup-sweep``.
+   * - RQ3
+     - A settling band around the value before a 3 V event, or a fixed bound on an
+       untrimmed deck, would fail a good circuit.
+     - serious
+     - Settling is judged against the new settled value and peaks over the run's own final
+       value.
+     - benches/supply_events.sp and benches/brownout.sp, and their measure tests.
+   * - RQ4
+     - Slow ramps at a 10 ns step in CI take hours.
+     - serious
+     - CI keeps the 10 µs ramps, the steps and the dips. The slow ramps stay in
+       ``make startup-sweep``.
+     - doc/startup_sweep.txt.
+   * - RQ5
+     - Layout-only fault patches are LVS slips, and the top configuration's rows miss its
+       wiring.
+     - moderate
+     - For the whole macro drawn; nothing is drawn in this step.
+     - listed on signoff/pending.

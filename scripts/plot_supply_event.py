@@ -14,16 +14,15 @@ sys.path.insert(0, str(ROOT))
 
 from ostrimref import kit, records, spice  # noqa: E402
 
-# the step pair 3.5 <-> 4.5 V of the supply_events bench
-PAIR = 2
+# the 1 V step from 3.5 V of the supply_events bench
+LOW = 3.5
 
 
 def main() -> int:
     folder = ROOT / "build" / "plots" / "supply_event"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(kit.SPICEINIT)
-    deck = records.bench_deck(ROOT / "benches" / "supply_events.sp", kit.header("tt"))
-    deck = deck.replace(".param pair=1", f".param pair={PAIR}")
+    deck = records.bench_deck(ROOT / "benches" / "supply_events.sp", kit.header("tt", vdd=LOW))
     deck = deck.replace("save v(vref) v(range_low) v(range_high)",
                         "save v(vref) v(range_low) v(range_high) v(vdd_pin) v(xdut.vtap)")
     deck = deck.replace(".endc", "set wr_singlescale\nwrdata event.txt v(vdd_pin) v(vref) "

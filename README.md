@@ -77,15 +77,24 @@ build/signoff/ostrimref/spec/values.csv.
 Every binding row is met at every corner with the core and the ladder extracted, and so
 are both stretch rows. The PSRR stretch row has the least to spare, 1.8 dB at slow_cold,
 where the core's share through pgate sets the total; the drawn core's wiring takes 0.9 dB
-of it. The model agrees with the transistors within 0.55 mV at every corner. signoff/pending
-lists what is not met: one planted fault that no row catches.
+of it. The model agrees with the transistors within 0.55 mV at every corner.
+
+The macro is also judged at two skew corners and on a moving supply. signoff/ostrimref_skew.toml
+adds fs_cold (fs, -40 °C, 5.5 V, low passives) and sf_hot (sf, 125 °C, 2.5 V, high passives)
+with the start-up, supply-step, brown-out, supply-current and phase-margin rows, and
+signoff/ostrimref.toml carries the same project rows at the three locked corners. Those rows
+are not met yet. At fs_cold the output hold never lets go and VREF stays at 0 V, a 1 V supply
+step in 1 µs moves VREF by up to 46%, a brown-out peaks 19% to 27% over final, and fast_hot
+draws 16.1 to 17.3 µA against 16 µA. doc/datasheet.md gives the figures at all five corners,
+and doc/design_notes.rst the three attempts at each and why none was landed. signoff/pending
+lists every miss, the planted fault that no row catches, and the parts not built yet.
 
 Records of the schematic, each written by the script named at its top, which also names the
 commit it ran at:
 
 | Record | Target | What it holds |
 |---|---|---|
-| doc/crossings.txt | `make crossings` | trim range, loop, start-up and line at nine process, passive, temperature and supply crossings, with 16 mismatch samples of the trim spare at sf and fs |
+| doc/crossings.txt | `make crossings` | trim range, loop, start-up and line at process, passive, temperature and supply crossings, with 16 mismatch samples of the trim spare at sf and fs; the script now also runs sf and fs at -40 and 125 °C with 2.5 and 5.5 V, but the committed record holds the nine crossings of its first run |
 | doc/mismatch.txt | `make mismatch` | 200 fixed-seed samples at tt: untrimmed VREF, trim range and spare, with mean, sigma and worst |
 | doc/startup_sweep.txt | `make startup-sweep` | start-up on 10 µs, 1 ms and 10 ms ramps, after dips to 1.0 and 1.8 V and after VCORE is pulled low, at tt, slow_cold and fast_hot, each at a 10 ns and a 5 ns maximum step |
 | doc/tempco_split.txt | `make tempco-split` | untrimmed tempco with the MOS and resistor corners taken apart, at 3.6 and 5.5 V |
@@ -103,8 +112,9 @@ with high res, seed 3) and of the 200 samples 6.66%, with the untrimmed VREF spr
 Plots, each made on the schematic by the script named in its title:
 doc/vref_temperature.png (trimmed VREF against temperature at tt, slow_cold and fast_hot),
 doc/startup.png (start-up from 10 µs ramps to 2.5, 3.6 and 5.5 V at tt), doc/loop_gain.png
-(loop gain and phase at codes 0 and 63 at tt) and doc/psrr.png (PSRR after trim from 10 Hz
-to 10 MHz at tt).
+(loop gain and phase at codes 0 and 63 at tt), doc/psrr.png (PSRR after trim from 10 Hz
+to 10 MHz at tt) and doc/supply_event.png (VREF through a 1 V supply step from 3.5 V and back
+at tt).
 
 doc/datasheet.md gathers the figures after trim, every curve (with VREF against supply and
 the trim transfer) and the output noise estimate of doc/noise.txt.
@@ -217,7 +227,7 @@ job's figures come from the extracted core and ladder, so `make typical` builds 
 
 Other targets: `make model` compiles the Verilog-A model, `make netlists` rewrites the generated netlists, `make fit` the core fit,
 `make ladder-switches` the switch record, `make operating-point` the operating-point report,
-`make plots` the three plots, `make psrr-sweep` the PSRR table and its plot,
+`make plots` the four plots, `make psrr-sweep` the PSRR table and its plot,
 `make datasheet-plots` every curve of the datasheet, `make noise` the noise record, `make layout`
 the drawn leaves and `make layout-plots` their pictures, with $PYTHON_EXE as a Python that
 has the klayout module. The records too long for CI are `make crossings` (about 10 min on two

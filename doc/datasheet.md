@@ -142,6 +142,51 @@ doc/noise.txt holds the run's checks and the spectrum.
 
 ![Output noise](output_noise.png)
 
+## Supply steps, brown-out and supply current
+
+These rows come from the benches benches/supply_events.sp, benches/brownout.sp and
+benches/current.sp, run by `signoff sim signoff/ostrimref.toml supply_events brownout current`
+and `signoff sim signoff/ostrimref_skew.toml startup supply_events brownout current loop`, on
+the netlists of spice/, unchanged since commit 0e4fb1b (core and ladder extracted, amplifier and
+start-up leg schematic). The skew
+configuration adds fs_cold (fs, -40 °C, 5.5 V, low passives) and sf_hot (sf, 125 °C, 2.5 V,
+high passives) to the three locked corners. They are not met yet and stand on signoff/pending.
+
+| Figure | Limit | tt | slow_cold | fast_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|---|
+| Start-up at 2.5 / 3.6 / 5.5 V (µs) | 200 | 35.0 / 24.7 / 19.6 | 45.0 / 27.2 / 21.6 | 27.7 / 21.7 / 18.0 | 32.5 / 19.9 / never | 36.5 / 29.0 / 24.3 |
+| 1 V step in 1 µs, worst excursion (%) | 2 | 36.5 | 46.4 | 20.9 | 146.7 | 35.4 |
+| 3 V swing in 10 µs, excursion (%) | 2 | 3.26 | 36.7 | 2.47 | 356 | 4.42 |
+| Distance from the settled value 50 µs after a step (%) | 0.1 | 0.000 | 0.0001 | 0.000 | 100 | 0.0001 |
+| Brown-out peak over final, dip to 1.5 / 2.0 V (%) | 5 | 21.1 / 26.8 | 19.6 / 25.5 | 18.9 / 26.9 | 20.3 / 25.1 | 16.8 / 27.4 |
+| Brown-out recovery to 1%, dip to 1.5 / 2.0 V (µs) | 50 | 7.6 / 2.2 | 11.6 / 4.1 | 4.6 / 1.1 | 5.8 / 2.7 | 9.5 / 1.8 |
+| Phase margin, worse of codes 0 and 63 (°) | 55 | 65.9 | 68.7 | 61.8 | not measured | 71.0 |
+
+A step of the supply moves VREF because the output device is a PMOS whose gate node x
+follows VDD, and the compensation capacitor from x to VREF carries each step onto the output.
+doc/supply_event.png shows VREF through a 1 V step from 3.5 V and back at tt
+(scripts/plot_supply_event.py, schematic): the step down pulls VREF 0.41 V low before it
+recovers in about 5 µs. Users who cannot keep the supply's slope below about 0.1 V/µs should
+filter VREF or the supply until the output stage is reworked (doc/design_notes.rst,
+"Output stage and hold at five corners").
+
+Supply current at code 63, read from the end of a transient (µA):
+
+| Corner | 2.5 V | 3.6 V | 5.5 V |
+|---|---|---|---|
+| tt | 11.96 | 12.35 | 13.32 |
+| slow_cold | 9.17 | 9.55 | 10.71 |
+| fast_hot | 16.06 | 16.47 | 17.28 |
+| fs_cold | 11.88 | 12.34 | 75.9, held |
+| sf_hot | 11.99 | 12.33 | 13.04 |
+
+The limit is 16 µA at every corner and supply. fast_hot misses it, mostly through the
+always-on pull-up chains of the start-up leg and the output hold. At fs_cold and 5.5 V the
+hold never lets go, so VREF stays at 0 V, the hold's inverter draws most of the 75.9 µA, and
+the supply-step, settling and phase-margin figures there describe a part that did not start.
+The start-up, phase-margin and tt supply-current figures of the locked corners come from the
+sign-off run of the README, the others from the runs named above.
+
 ## Curves
 
 All curves come from run C on the schematic. The title of each plot names the script that
@@ -232,12 +277,16 @@ failure.
 
 ## Open items
 
-signoff/pending holds what is not met. After the model, the procedure, the last planted fault
-and this datasheet, one item stands:
+signoff/pending holds what is not met:
 
 | Item | State |
 |---|---|
 | Planted fault hold_switch_removed | not caught, because without the switch that lifts hi during the hold the part still starts on 10 µs and 1 ms ramps at every corner, as Cg pulls nd down on the ramp and starts the cascodes. It stays in the configuration as a listed miss. |
+| Start-up at fs_cold | the output hold never lets go at fs, -40 °C, and VREF stays at 0 V |
+| Supply steps and swing | up to 46% on a 1 V step in 1 µs and 37% on a 3 V swing in 10 µs |
+| Brown-out peak | 19% to 27% over final after a dip to 1.5 or 2.0 V |
+| Supply current at fast_hot | 16.1 to 17.3 µA against 16 µA |
+| Parts not built | the supply lockout hold, an output stage for supply steps, a start-up leg with no standing current, the hold-margin record and its planted fault, and the core's metal ground return |
 
 Every binding and stretch row of the specification is met at every corner in run A and the
 model row in run E. The amplifier and the start-up leg are not drawn, so signoff labels the
