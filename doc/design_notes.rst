@@ -217,9 +217,12 @@ Supply steps through Cc
    about 50 mV of that. A more generous tail cannot cure it within the supply-current row.
 
    1. A PMOS-input pair with an NMOS mirror load puts x on VSS and lets an NMOS
-      common-source device with a PMOS source drive VREF. The excursion fell to 0.6% to 1.3%
-      at tt, slow_cold, fast_hot and fs_cold. It was dropped, because the amplifier must have
-      NMOS inputs.
+      common-source device with a PMOS source drive VREF. With Cf raised to 10.2 pF, 2.05 pF
+      on ibias against the bias's own supply dip, and Cc doubled to 4.1 pF so that the tail
+      current over Cc stays below the source's spare current over the 10 pF load, the
+      excursion was 0.95% to 1.28% over the five corners, the phase margin 81° to 99°, the
+      start-up peak below 1e-7 %, and fast_hot drew 13.9 to 15.6 µA. It was dropped, because
+      the amplifier must have NMOS inputs, but its capacitor rule carries over to attempt 2.
    2. An NMOS pair with a PMOS diode on each side and copies onto x (one through an NMOS
       mirror) keeps the NMOS inputs and still puts x on VSS. With eleven 16/8 PMOS source
       units, Rz of twelve units and a 5.1 pF VTAP filter, the excursion was 0.37% to 1.19%
