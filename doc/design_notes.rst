@@ -248,6 +248,27 @@ Hold on an NMOS output stage
    schematic core and 8.1% with the extracted core, and the brown-out to 2.0 V peaked 6.1%
    (tt) to 7.8% (fs_cold) over final, against 21% to 27% on the landed design.
 
+Lockout hold on the landed amplifier
+   The same lockout, with its hold still pulling x to VDD, was also run on the landed
+   PMOS-output amplifier with the core and the ladder extracted. Every start-up from 10 µs
+   ramps to 2.5, 3.6 and 5.5 V at the five corners settled, in 17 to 48 µs with a peak at
+   most 2.3% over final (fs_cold). The trip points lay at 2.11 to 2.27 V falling and 2.21 to
+   2.35 V rising, and 200 seeded samples each at fs_cold 5.5 V and ss -40 °C 2.5 V all
+   released and asserted again, with the four bias units at least 6.2 times the keeper. The
+   brown-out peaks stayed within 5% except the dip to 2.0 V at fast_hot (26.9%), where the
+   output stage throws VREF before the hold asserts. The hold drew 39 to 143 nA at 5.5 V,
+   and fast_hot still drew 16.05 to 16.70 µA. The operating-point benches (loop, psrr, trim
+   range, model) were not run on this combination, so it was not landed either.
+
+   Five steps led to that lockout. A single diode pair put the trip points at 1.78 to
+   2.41 V over the corners, so the sense became a stack of long devices. A sense at 45 nA
+   slewed supplyok at about 0.2 V/µs and asserted the hold 9.5 µs into a dip, so three
+   comparator copies and small gates on supplyok followed. Four NMOS in the sense stack
+   tripped falsely on a 3 V fall in 10 µs at slow_cold and fs_cold, because their gates
+   hold sensep to VSS and the copies starve. Half the sense current left the falling trip
+   near 2.06 V and the dips peaking 11% to 27%. Two hysteresis units put 117 of 200
+   slow_cold samples' rising trip at 2.40 to 2.43 V, so one unit stayed.
+
 Start-up leg with no standing current
    A cut-off latch behind the pull-up (a copy of the core current lifts it once the core
    runs) and a re-arm branch of six long PMOS took the leg's standing current to 4 to 8 nA.

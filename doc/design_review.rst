@@ -271,9 +271,10 @@ row below runs there and at the three locked corners in signoff/ostrimref.toml.
        skew corner and loses to the pull-up chain.
      - critical
      - Not landed. A supply lockout with hysteresis and a sink of four whole bias units
-       against a keeper released at every corner, but its latch made the operating points
-       of the loop, psrr and trim-range benches land on held or unstarted states (design
-       notes, "Output stage and hold at five corners").
+       against a keeper released at every corner and in 400 seeded samples. With the
+       NMOS-output stage its latch made the operating points of the loop, psrr and
+       trim-range benches land on held or unstarted states, and with the landed amplifier
+       those benches were not run (design notes, "Output stage and hold at five corners").
      - start-up and overshoot rows at fs_cold and sf_hot in signoff/ostrimref_skew.toml;
        listed on signoff/pending.
    * - RV9
