@@ -274,8 +274,12 @@ Start-up leg with no standing current
    runs) and a re-arm branch of six long PMOS took the leg's standing current to 4 to 8 nA.
    Transient start-up held, but with it and the amplifier of attempt 3 the operating points of the loop bench found an
    unstarted core (VTAP 0.25 V at sf_hot) even with a shunt of 1 Tohm on every node and
-   nodesets on vcore, pgate and the latch, where the landed leg converged. The landed leg
-   stays, and its pull-up keeps the supply current at fast_hot above the 16 µA row.
+   nodesets on vcore, pgate and the latch, where the landed leg converged. That leg's
+   re-arm sense was drawn 1/4. Drawn 0.42/20, it raised the re-arm threshold from 0.44-0.86 V
+   to 0.60-0.97 V, and the line and tempco operating points that had landed on the core's
+   low-current solutions then found the running state, with 4.1 to 7.7 nA at rest. That
+   version was not run with the loop bench here. The landed leg stays, and its pull-up keeps
+   the supply current at fast_hot above the 16 µA row.
 
 Open observations
 -----------------
