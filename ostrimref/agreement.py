@@ -96,7 +96,8 @@ def transistor_deck(setup: Setup, points, state: str = "", start: str = "") -> s
     """
     lines = []
     for index, point in enumerate(points):
-        lines += _set(point) + ["op", f"let vref_{index} = v(vref)",
+        optran = bench.OPERATING_POINT_NEAR if start else bench.OPERATING_POINT
+        lines += _set(point) + [optran, "op", f"let vref_{index} = v(vref)",
                                 f"let drop_{index} = v(xdut.xcore.a) - v(xdut.xcore.b)",
                                 f"print vref_{index} drop_{index}"]
         if state:

@@ -43,6 +43,18 @@ OP_AGREEMENT_V = 1e-3
 # ends and the middle of the sweep. A transient of the extracted core costs about 30 s.
 SWEEP_AGREEMENT_V = 0.1e-3
 
+# operating point from a power-up
+# The hold and the start-up leg latch, so Newton's method from zero volts either fails or
+# lands in a state the part never reaches, and ngspice's own fallback transient of 10 us
+# stops before the core has started. Every operating point of the whole macro is therefore
+# taken at the end of a 200 us pseudo-transient with a 20 us supply ramp. VREF agrees with
+# a converged Newton solution within 2 uV where one exists.
+OPERATING_POINT = "optran 0 0 0 200n 200u 20u"
+
+# Runs steered by nodesets from a started state try Newton first and fall back to the same
+# power-up, never to ngspice's short default.
+OPERATING_POINT_NEAR = "optran 1 1 1 200n 200u 20u"
+
 
 class BenchError(RuntimeError):
     """A run gave no figure that can be trusted."""
@@ -186,6 +198,7 @@ def ac_deck(setup: Setup, code: int, temp: float, vdd: float,
     return circuit + f"""
 .control
 save v(vref) v(vdd_pin) v(xdut.vtap) v(xdut.xcore.a) v(xdut.xcore.b)
+{OPERATING_POINT}
 op
 let op_vref_v = v(vref)
 let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
@@ -217,6 +230,7 @@ def ac_sweep_deck(setup: Setup, code: int, temp: float, vdd: float, table: str,
 .control
 set wr_singlescale
 save v(vref) v(vdd_pin) v(xdut.xcore.a) v(xdut.xcore.b)
+{OPERATING_POINT}
 op
 let op_vref_v = v(vref)
 let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
@@ -247,6 +261,7 @@ def noise_deck(setup: Setup, code: int, temp: float, vdd: float, spectrum: str, 
 
 .control
 set wr_singlescale
+{OPERATING_POINT}
 op
 let op_vref_v = v(vref)
 let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
@@ -264,9 +279,10 @@ print all > {breakdown}
 def op_deck(setup: Setup, code: int, temp: float, vdd: float) -> str:
     """Operating point of the part at a DC supply."""
     circuit = _circuit(setup, code, temp, vdd, "vsupply vsup 0 dc {vdd}", "operating point")
-    return circuit + """
+    return circuit + f"""
 .control
 save v(vref) v(xdut.xcore.a) v(xdut.xcore.b)
+{OPERATING_POINT}
 op
 let op_vref_v = v(vref)
 let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
