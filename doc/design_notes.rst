@@ -195,91 +195,103 @@ Model optimistic on supply ripple
 Output stage and hold at five corners
 -------------------------------------
 
-The figures in this section come from ``signoff sim`` runs of exploratory netlists of the
-amplifier and the start-up leg (schematic) with the core and the ladder extracted. Those
-netlists were not landed, and their decks and configurations were not kept. The figures of
-the landed design name their bench and configuration.
+The amplifier of the section above, with a PMOS output device and a hold that pulled x to
+VDD, was replaced in this step. Its entries stay as the history of the first stage's
+cascodes and Rb. The figures below marked "landed" come from ``signoff sim`` runs of
+the netlists in spice/ at commit fe36e2e with the core and the ladder extracted; the others
+come from exploratory netlists whose decks were not kept.
 
 Hold stuck at fs_cold
-   On a 10 µs ramp to 5.5 V at fs, -40 °C with low resistors, the landed hold never lets
-   go: VREF ends at 0.5 mV and the run prints no start-up time (``signoff sim
-   signoff/ostrimref_skew.toml startup --corner fs_cold --at vdd=5.5``). Its sink is a 20/1
-   device driven from the 20/4 bias diode, and at the skew corner the two lengths part, so
-   the sink carries less than the six-PMOS pull-up. The redesign below replaces it with a
-   supply lockout whose sink is four whole 20/4 units against a keeper that needs no bias.
+   On a 10 µs ramp to 5.5 V at fs, -40 °C with low resistors, the old hold never let go:
+   VREF ended at 0.5 mV and the run printed no start-up time. Its sink was a 20/1 device
+   driven from the 20/4 bias diode, and at the skew corner the two lengths part, so the sink
+   carried less than the six-PMOS pull-up. The hold is now a supply lockout whose sink is
+   four whole 20/4 units against a keeper that needs no bias, and it releases at all five
+   corners (landed, start-up rows at 2.5, 3.6 and 5.5 V).
 
 Supply steps through Cc
-   With the PMOS output device, x follows VDD, and Cc (2.05 pF to VREF) carries every supply
-   step onto VREF. A 1 V step in 1 µs moves VREF by up to 36% at tt, and the 3 V swing in
-   10 µs by 2.9% (supply_events bench, landed design). The first stage sinks about 0.5 µA,
-   so x slews at about 0.25 V/µs and M6 turns off on a fall. Even with x following VDD
-   exactly, Cc would inject 2 pC per volt into VREF, and the loop's 0.5 MHz unity gain leaves
-   about 50 mV of that. A more generous tail cannot cure it within the supply-current row.
+   With the PMOS output device, x followed VDD, and Cc carried every supply step onto VREF.
+   A 1 V step in 1 µs moved VREF by up to 46% (slow_cold) and the 3 V swing in 10 µs by up
+   to 37%. The first stage sinks about 0.5 µA, so x slewed at about 0.25 V/µs and M6 turned
+   off on a fall. Even with x following VDD exactly, Cc would inject 2 pC per volt into
+   VREF. A more generous tail cannot cure it within the supply-current row.
 
    1. A PMOS-input pair with an NMOS mirror load puts x on VSS and lets an NMOS
-      common-source device with a PMOS source drive VREF. With Cf raised to 10.2 pF, 2.05 pF
-      on ibias against the bias's own supply dip, and Cc doubled to 4.1 pF so that the tail
-      current over Cc stays below the source's spare current over the 10 pF load, the
-      excursion was 0.95% to 1.28% over the five corners, the phase margin 81° to 99°, the
-      start-up peak below 1e-7 %, and fast_hot drew 13.9 to 15.6 µA. It was dropped, because
-      the amplifier must have NMOS inputs, but its capacitor rule carries over to attempt 2.
+      common-source device with a PMOS source drive VREF. With Cf at 10.2 pF, 2.05 pF on
+      ibias and Cc at 4.1 pF, the excursion was 0.95% to 1.28% over the five corners and the
+      phase margin 81° to 99°. It was dropped, because the amplifier must have NMOS inputs,
+      but it gave the capacitor rule of the next entry but one.
    2. An NMOS pair with a PMOS diode on each side and copies onto x (one through an NMOS
-      mirror) keeps the NMOS inputs and still puts x on VSS. With eleven 16/8 PMOS source
-      units, Rz of twelve units and a 5.1 pF VTAP filter, the excursion was 0.37% to 1.19%
-      over the five corners, settling within 0.05%, the phase margin 58.6° to 75° and PSRR at
-      10 kHz 44.9 dB at slow_cold. The source is PTAT while the ladder's current is not, so
-      at cold code-63 parts M6 keeps only 0.8 to 1.5 µA, which sets the unit count, and at
-      fast_hot 5.5 V the macro drew 15.6 µA with the start-up leg described below.
-   3. The same stage with the lockout hold below. Its transient rows held, but its operating
-      points did not: the loop bench at tt found no unity-gain crossing, the psrr bench's AC
-      point sat at 1.139 V against 1.200 V after the ramp, and 7 of the 16 trim-range samples
-      at tt solved to VREF near 0 V. A bare operating point of the lockout's latch and the
-      core lands on the held or unstarted state, and nodesets on the core's and the hold's
-      nodes did not steer it. The locked rows that rest on operating points could not be
-      judged, so this attempt was not landed either.
+      mirror) keeps the NMOS inputs and still puts x on VSS. This is the landed stage. With
+      eleven 16/8 PMOS source units, a 5.1 pF VTAP filter and the capacitors below, a 1 V step
+      moves VREF by 0.37% to 1.29% and the 3 V swing by 0.57% to 0.93% over the five
+      corners, and 50 µs later VREF lies within 0.045% of its new value (supply_events bench,
+      landed). The source is PTAT while the ladder's current is not, so at cold code-63
+      parts M6 keeps only 0.8 to 1.5 µA, which sets the unit count.
 
-   The supply-step rows stay on signoff/pending with the landed design's figures.
+Operating points of the latches
+   With the lockout and the cut-off start-up leg, the benches that rest on an operating
+   point gave wrong figures. The loop bench at tt found no unity-gain crossing, the psrr
+   bench's AC point sat at 1.139 V against 1.200 V after the ramp, and 7 of 16 trim-range
+   samples at tt read VREF near 0 V. The runs' logs show why: on the extracted netlists
+   Newton's method, gmin stepping and source stepping all failed, and ngspice then fell back
+   to its default transient operating point, 10 µs long with no supply ramp, which stops
+   before the core has started and reports no failure. Which netlists converged was a matter
+   of luck: the new amplifier without any hold failed too, and without one hysteresis device
+   it converged. Nodesets on the core's and the hold's nodes and a shunt of 1 Tohm on every
+   node did not make it converge at both codes. Every operating point of the whole macro is now the end of a 200 µs
+   pseudo-transient with a 20 µs supply ramp (``optran 0 0 0 200n 200u 20u``, in
+   ostrimref/bench.py, benches/loop.sp and benches/trimrange.sp), that is, the state the
+   part reaches on power-up. Where Newton's method does converge (tt, codes 0 and 63), VREF
+   agrees within 2 µV. The power-up costs about 3 s more per operating point on the
+   extracted core.
+
+Start-up overshoot through Cc
+   With Cc at 2.05 pF the stage overshot on start-up by 6.5% to 8.1% at fs_cold and the
+   brown-out to 2.0 V peaked 6.1% (tt) to 7.8% (fs_cold) over final. After the hold lets go,
+   the tail slews x through Cc at about 0.24 V/µs, faster than the PMOS source, less the
+   ladder's current, can lift the 10 pF load, so the loop runs open until VREF catches up.
+   Cc is now two units, 4.1 pF, so the tail slews x at 0.12 V/µs. The start-up peak is at
+   most 3.05% (fs_cold, 5.5 V) and the brown-out peak at most 2.4% (fs_cold) over the five
+   corners (startup and brownout benches, landed).
+
+Gain margin with twelve Rz units
+   With Cc doubled and Rz still twelve units (176 kΩ), the phase margin rose to 83° to 94°,
+   but the gain margin was only 6.8 to 8.3 dB. Above the zero the first stage drives Rz,
+   and gm1·Rz with the feedback factor left the loop near 0 dB up to the mirror poles. Rz is
+   now six units (88 kΩ): the phase margin is 70.2° to 85.6° and the gain margin 13.5 to
+   16.0 dB over the five corners and both codes (loop bench, landed).
 
 Hold on an NMOS output stage
    Pulling x to VDD while held turns M6 on and holds VREF at VSS, but after the release x
-   has to slew 4.6 V at 5.5 V, and VREF overshot by 8% at fs_cold. Turning the PMOS source
+   had to slew 4.6 V at 5.5 V, and VREF overshot by 8% at fs_cold. Turning the PMOS source
    off instead let VREF rise at 0.2 V/µs on a saturated first stage and overshoot by 20%.
-   Two diodes clamping x near 1.5 V during the hold gave 2.6% to 4.7% at fs_cold on the
-   schematic core and 8.1% with the extracted core, and the brown-out to 2.0 V peaked 6.1%
-   (tt) to 7.8% (fs_cold) over final, against 21% to 27% on the landed design.
+   Two diodes now clamp x near 1.5 V during the hold.
 
-Lockout hold on the landed amplifier
-   The same lockout, with its hold still pulling x to VDD, was also run on the landed
-   PMOS-output amplifier with the core and the ladder extracted. Every start-up from 10 µs
-   ramps to 2.5, 3.6 and 5.5 V at the five corners settled, in 17 to 48 µs with a peak at
-   most 2.3% over final (fs_cold). The trip points lay at 2.11 to 2.27 V falling and 2.21 to
-   2.35 V rising, and 200 seeded samples each at fs_cold 5.5 V and ss -40 °C 2.5 V all
-   released and asserted again, with the four bias units at least 6.2 times the keeper. The
-   brown-out peaks stayed within 5% except the dip to 2.0 V at fast_hot (26.9%), where the
-   output stage throws VREF before the hold asserts. The hold drew 39 to 143 nA at 5.5 V,
-   and fast_hot still drew 16.05 to 16.70 µA. The operating-point benches (loop, psrr, trim
-   range, model) were not run on this combination, so it was not landed either.
-
-   Five steps led to that lockout. A single diode pair put the trip points at 1.78 to
+Lockout hold
+   Five steps led to the lockout. A single diode pair put the trip points at 1.78 to
    2.41 V over the corners, so the sense became a stack of long devices. A sense at 45 nA
    slewed supplyok at about 0.2 V/µs and asserted the hold 9.5 µs into a dip, so three
    comparator copies and small gates on supplyok followed. Four NMOS in the sense stack
    tripped falsely on a 3 V fall in 10 µs at slow_cold and fs_cold, because their gates
    hold sensep to VSS and the copies starve. Half the sense current left the falling trip
    near 2.06 V and the dips peaking 11% to 27%. Two hysteresis units put 117 of 200
-   slow_cold samples' rising trip at 2.40 to 2.43 V, so one unit stayed.
+   slow_cold samples' rising trip at 2.40 to 2.43 V, so one unit stayed. On the old
+   amplifier, the lockout gave trip points of 2.11 to 2.27 V falling and 2.21 to 2.35 V
+   rising. doc/hold_margin.txt holds them for the landed amplifier.
 
 Start-up leg with no standing current
-   A cut-off latch behind the pull-up (a copy of the core current lifts it once the core
-   runs) and a re-arm branch of six long PMOS took the leg's standing current to 4 to 8 nA.
-   Transient start-up held, but with it and the amplifier of attempt 3 the operating points of the loop bench found an
-   unstarted core (VTAP 0.25 V at sf_hot) even with a shunt of 1 Tohm on every node and
-   nodesets on vcore, pgate and the latch, where the landed leg converged. That leg's
-   re-arm sense was drawn 1/4. Drawn 0.42/20, it raised the re-arm threshold from 0.44-0.86 V
-   to 0.60-0.97 V, and the line and tempco operating points that had landed on the core's
-   low-current solutions then found the running state, with 4.1 to 7.7 nA at rest. That
-   version was not run with the loop bench here. The landed leg stays, and its pull-up keeps
-   the supply current at fast_hot above the 16 µA row.
+   The old leg's pull-up chain drew current for ever, 119 nA at tt and 455 nA at fast_hot,
+   and fast_hot drew 16.1 to 17.3 µA against the 16 µA row. A cut-off latch now sits behind
+   the pull-up (a copy of the core current lifts it once the core runs), with a re-arm
+   branch of six long PMOS that clears it when VCORE falls while the core still carries
+   current. The leg draws 4 to 8 nA at rest. Its re-arm sense was first drawn 1/4, and the
+   line and tempco operating points then settled on the core's low-current solutions
+   (VCORE near 0.6 V, ID near 25 nA) with the pull-up cut off. Drawn 0.42/20, it raises the
+   re-arm threshold from 0.44-0.86 V to 0.60-0.97 V. The start-up sweep's cases with VCORE
+   pulled low exercise that re-arm. A dead core with the latch set remains a possible DC
+   state, and the slow ramps and dips of doc/startup_sweep.txt show whether a supply
+   sequence reaches it.
 
 Open observations
 -----------------

@@ -88,29 +88,19 @@ def _set(point) -> list:
     return lines
 
 
-def transistor_deck(setup: Setup, points, state: str = "", start: str = "") -> str:
-    """Operating points of the whole macro, one per (code, temp, vdd).
-
-    With state, the first operating point is written there for nodesets; with start, those
-    nodesets steer every operating point, which then converges without gmin stepping.
-    """
+def transistor_deck(setup: Setup, points) -> str:
+    """Operating points of the whole macro, one per (code, temp, vdd), each from a power-up."""
     lines = []
     for index, point in enumerate(points):
-        optran = bench.OPERATING_POINT_NEAR if start else bench.OPERATING_POINT
-        lines += _set(point) + [optran, "op", f"let vref_{index} = v(vref)",
+        lines += _set(point) + [bench.OPERATING_POINT, "op", f"let vref_{index} = v(vref)",
                                 f"let drop_{index} = v(xdut.xcore.a) - v(xdut.xcore.b)",
                                 f"print vref_{index} drop_{index}"]
-        if state:
-            lines.append(f"print all > {state}")
-            break
     control = "\n".join(lines)
-    circuit = _circuit(setup, f"xdut vdd_pin 0 vref t0 t1 t2 t3 t4 t5 ostrimref\n{start}", points[0],
+    circuit = _circuit(setup, "xdut vdd_pin 0 vref t0 t1 t2 t3 t4 t5 ostrimref", points[0],
                        "operating points against the model")
-    # The state run keeps every node, since 'print all' prints only the saved ones.
-    save = "" if state else "save v(vref) v(xdut.xcore.a) v(xdut.xcore.b)"
     return circuit + f"""
 .control
-{save}
+save v(vref) v(xdut.xcore.a) v(xdut.xcore.b)
 {control}
 .endc
 .end
@@ -156,18 +146,12 @@ def _read_transistors(log: str, points) -> dict:
 
 
 def transistor_points(setup: Setup, first, points):
-    """Operating points of the macro, first in a run of its own whose state gives the nodesets
-    of the others. Returns the first point and the others by (code, temp, vdd)."""
+    """Operating points of the macro in one run. Returns the first point and the others by
+    (code, temp, vdd)."""
     points = [first] + list(points)
-    state = setup.folder / "model_transistors_state.txt"
-    if state.exists():
-        state.unlink()
-    log = spice.run(transistor_deck(setup, points[:1], state=state.name), setup.folder,
-                    "model_transistors_state")
-    held = _read_transistors(log, points[:1])[first]
-    log = spice.run(transistor_deck(setup, points[1:], start=model_fit.nodesets(state)),
-                    setup.folder, "model_transistors")
-    return held, _read_transistors(log, points[1:])
+    log = spice.run(transistor_deck(setup, points), setup.folder, "model_transistors")
+    found = _read_transistors(log, points)
+    return found[first], {point: found[point] for point in points[1:]}
 
 
 def started_point(setup: Setup, code: int, temp: float, vdd: float, name: str) -> Point:

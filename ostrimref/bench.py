@@ -51,10 +51,6 @@ SWEEP_AGREEMENT_V = 0.1e-3
 # a converged Newton solution within 2 uV where one exists.
 OPERATING_POINT = "optran 0 0 0 200n 200u 20u"
 
-# Runs steered by nodesets from a started state try Newton first and fall back to the same
-# power-up, never to ngspice's short default.
-OPERATING_POINT_NEAR = "optran 1 1 1 200n 200u 20u"
-
 
 class BenchError(RuntimeError):
     """A run gave no figure that can be trusted."""
@@ -203,6 +199,7 @@ op
 let op_vref_v = v(vref)
 let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
 print op_vref_v op_core_drop_v
+{OPERATING_POINT}
 ac lin 1 {frequency:g} {frequency:g}
 let vref_re = real(v(vref))
 let vref_im = imag(v(vref))
@@ -235,6 +232,7 @@ op
 let op_vref_v = v(vref)
 let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
 print op_vref_v op_core_drop_v
+{OPERATING_POINT}
 ac dec {points} {start:g} {stop:g}
 let vref_re = real(v(vref))
 let vref_im = imag(v(vref))
@@ -266,6 +264,7 @@ op
 let op_vref_v = v(vref)
 let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
 print op_vref_v op_core_drop_v
+{OPERATING_POINT}
 noise v(vref) vsupply dec {points} {start:g} {stop:g} 1
 setplot noise1
 wrdata {spectrum} onoise_spectrum

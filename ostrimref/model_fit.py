@@ -1,14 +1,13 @@
 """Coefficients of the Verilog-A model (model/ostrimref.va), fitted from runs of its blocks."""
 
 import math
-import re
 from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
 
 from ostrimref import core, fit, ladder, spice
-from ostrimref.bench import CORE_DROP_V, BenchError, Setup
+from ostrimref.bench import CORE_DROP_V, OPERATING_POINT, BenchError, Setup
 
 KELVIN = 273.15
 TREF_C = 27.0
@@ -458,33 +457,30 @@ def tap_source(unit_count: int = TAP_SOURCE_UNITS) -> str:
                      f"l={core.UNIT_LENGTH_UM:g}" for index in range(unit_count))
 
 
-def amplifier_deck(setup: Setup, points, ripple_at=None, tables=("", ""), state: str = "",
-                   start: str = "", code: int = AMPLIFIER_CODE) -> str:
+def amplifier_deck(setup: Setup, points, ripple_at=None, tables=("", ""),
+                   code: int = AMPLIFIER_CODE) -> str:
     """The amplifier with its ladder, VTAP and the bias current given at each (T, VDD, VTAP, bias).
 
-    With state, the operating point of the first point is written there for nodesets; with
-    start, those nodesets steer every operating point.
+    Each operating point comes from a power-up (bench.OPERATING_POINT), because the hold's
+    lockout latches and a bare operating point can land on the held state.
     """
     first = points[0]
     lines = []
     for index, (temp, vdd, vtap, ibias) in enumerate(points):
         lines += [f"option temp={temp:g}", f"alter vsupply dc={vdd:g}",
                   *_alter_trims(code, vdd), f"alter vtapsource dc={vtap:.9g}",
-                  f"alter ibiassource dc={ibias:.9g}", "op",
+                  f"alter ibiassource dc={ibias:.9g}", OPERATING_POINT, "op",
                   f"let offset_{index} = v(fb) - v(vtap)", f"let vref_{index} = v(vref)",
                   f"print offset_{index} vref_{index}"]
-        if state:
-            lines.append(f"print all > {state}")
-            break
     if ripple_at is not None:
         temp, vdd, vtap, ibias = ripple_at
         lines += [f"option temp={temp:g}", f"alter vsupply dc={vdd:g}", *_alter_trims(code, vdd),
                   f"alter vtapsource dc={vtap:.9g}", f"alter ibiassource dc={ibias:.9g}",
-                  "set wr_singlescale",
+                  "set wr_singlescale", OPERATING_POINT,
                   f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}",
                   "let out_re = real(v(vref))", "let out_im = imag(v(vref))",
                   f"wrdata {tables[0]} out_re out_im",
-                  "alter vsupply acmag=0", "alter vtapsource acmag=1",
+                  "alter vsupply acmag=0", "alter vtapsource acmag=1", OPERATING_POINT,
                   f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}",
                   "let out_re = real(v(vref))", "let out_im = imag(v(vref))",
                   f"wrdata {tables[1]} out_re out_im"]
@@ -506,10 +502,9 @@ xladder vref fb 0 t0 t1 t2 t3 t4 t5 ostrimref_ladder
 * load: 10 pF and the next stage's gate
 cload vref 0 10p
 xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-{start}
 
 .control
-{"" if state else "save v(vref) v(fb) v(vtap)"}
+save v(vref) v(fb) v(vtap)
 {control}
 .endc
 .end
@@ -540,29 +535,6 @@ save v(vref) v(fb)
 """
 
 
-def nodesets(path) -> str:
-    """.nodeset lines for every node voltage that 'print all' wrote after an operating point."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SpiceError(f"ngspice wrote no operating point to {path}")
-    lines = []
-    for line in path.read_text().splitlines():
-        match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if not match or "#" in match[1] or match[1].lower().startswith("i("):
-            continue
-        name = match[1][2:-1] if match[1].lower().startswith("v(") else match[1]
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise spice.SpiceError(f"{path}: cannot read '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise spice.SpiceError(f"{path}: {name} = {match[2]} is not finite")
-        lines.append(f".nodeset v({name})={value:.10g}")
-    if not lines:
-        raise spice.SpiceError(f"{path} holds no node voltage")
-    return "\n".join(lines)
-
-
 def _response(path: Path):
     frequency, real, imaginary = spice.read_table(path, 3)
     return np.asarray(frequency), np.asarray(real) + 1j * np.asarray(imaginary)
@@ -581,8 +553,7 @@ def run_blocks(setup: Setup, temp: float, vdd: float) -> Blocks:
     state = spice.read_values(log, ["state_" + node.replace(".", "_") for node in CORE_STATE_NODES])
     state = {node: state["state_" + node.replace(".", "_")] for node in CORE_STATE_NODES}
 
-    for stale in ("model_core_ac.txt", "model_amp_state.txt", "model_amp_supply.txt",
-                  "model_amp_tap.txt"):
+    for stale in ("model_core_ac.txt", "model_amp_supply.txt", "model_amp_tap.txt"):
         if (folder / stale).exists():
             (folder / stale).unlink()
     log = spice.run(core_ac_deck(setup, temp, vdd, state, "model_core_ac.txt"), folder,
@@ -600,12 +571,8 @@ def run_blocks(setup: Setup, temp: float, vdd: float) -> Blocks:
     by_condition = {(point.temp, point.vdd): point for point in core_points}
     inputs = [(point.temp, point.vdd, point.vtap, point.ibias) for point in core_points]
     corner = by_condition[(float(temp), float(vdd))]
-    nominal = by_condition[(float(temp), VNOM)]
-    nominal = [(nominal.temp, nominal.vdd, nominal.vtap, nominal.ibias)]
-    spice.run(amplifier_deck(setup, nominal, state="model_amp_state.txt"), folder, "model_amp_state")
     log = spice.run(amplifier_deck(setup, inputs, (temp, vdd, corner.vtap, corner.ibias),
-                                   ("model_amp_supply.txt", "model_amp_tap.txt"),
-                                   start=nodesets(folder / "model_amp_state.txt")),
+                                   ("model_amp_supply.txt", "model_amp_tap.txt")),
                     folder, "model_amp")
     names = [f"{kind}_{index}" for index in range(len(inputs)) for kind in ("offset", "vref")]
     values = spice.read_values(log, names)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ostrimref import agreement, ladder, model_fit
+from ostrimref import agreement, bench, ladder, model_fit
 from ostrimref.bench import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -204,25 +204,6 @@ def test_plateaus_known_answer():
     assert [vdd for _, vdd in pwl[-2:]] == [5.5, 5.5]
 
 
-def test_nodesets_read_print_all(tmp_path):
-    state = tmp_path / "state.txt"
-    state.write_text("v(vcore) = 1.105\nxcore.a = 0.5\ni(vsupply) = -1e-5\n")
-    lines = model_fit.nodesets(state).splitlines()
-    assert lines == [".nodeset v(vcore)=1.105", ".nodeset v(xcore.a)=0.5"]
-
-
-def test_nodesets_refuse_missing_empty_and_garbled(tmp_path):
-    from ostrimref.spice import SpiceError
-    with pytest.raises(SpiceError):
-        model_fit.nodesets(tmp_path / "absent.txt")
-    (tmp_path / "empty.txt").write_text("")
-    with pytest.raises(SpiceError):
-        model_fit.nodesets(tmp_path / "empty.txt")
-    (tmp_path / "garbled.txt").write_text("v(vcore) = one\n")
-    with pytest.raises(SpiceError):
-        model_fit.nodesets(tmp_path / "garbled.txt")
-
-
 # agreement
 
 def test_largest_difference_picks_the_largest_in_both_orders():
@@ -298,15 +279,30 @@ def test_compiled_model_gives_the_fits_vref(tmp_path):
         assert compiled_vref(tmp_path, model, code, temp, vdd) == pytest.approx(expected, abs=1e-6)
 
 
-def test_state_runs_keep_every_node_for_the_nodesets(tmp_path):
-    """'print all' prints only saved vectors, so a state run that saves a few nodes gives
-    nodesets that steer nothing and leaves every operating point to gmin stepping."""
-    from ostrimref.bench import Setup
-    setup = Setup(header="* header", netlist="* cells", folder=tmp_path)
+def test_every_operating_point_of_the_macro_and_the_amplifier_comes_from_a_power_up(tmp_path):
+    """A bare op lands on the held state of the lockout, so every op and every AC run of
+    the whole macro and of the amplifier alone is preceded by the power-up setting."""
+    from ostrimref.bench import OPERATING_POINT, Setup
+    setup = Setup(header="* header\n.temp 27\n.param vdd=3.6", netlist="* cells", folder=tmp_path)
     points = [(42, 27.0, 3.6), (0, 125.0, 5.5)]
-    state = agreement.transistor_deck(setup, points, state="state.txt")
-    assert "print all > state.txt" in state
-    assert "\nsave " not in state
-    assert "\nsave " in agreement.transistor_deck(setup, points, start="")
-    amplifier = model_fit.amplifier_deck(setup, [(27.0, 3.6, 0.91, 1e-6)], state="amp.txt")
-    assert "print all > amp.txt" in amplifier and "\nsave " not in amplifier
+    decks = (agreement.transistor_deck(setup, points), bench.op_deck(setup, 42, 27.0, 3.6),
+             bench.ac_deck(setup, 42, 27.0, 3.6),
+             bench.noise_deck(setup, 0, 27.0, 3.6, "spectrum.txt", "breakdown.txt", 1.0, 10.0, 2),
+             model_fit.amplifier_deck(setup, [(27.0, 3.6, 0.91, 1e-6), (-40.0, 2.5, 0.92, 1e-6)],
+                                      (27.0, 3.6, 0.91, 1e-6), ("supply.txt", "tap.txt")))
+    for deck in decks:
+        lines = deck.splitlines()
+        analyses = [index for index, line in enumerate(lines) if line == "op" or line.startswith(("ac ", "noise "))]
+        assert analyses
+        assert all(lines[index - 1] == OPERATING_POINT for index in analyses)
+    assert OPERATING_POINT.split()[:4] == ["optran", "0", "0", "0"]
+
+def test_the_signoff_decks_take_the_same_power_up_before_every_analysis():
+    from pathlib import Path
+    from ostrimref.bench import OPERATING_POINT
+    root = Path(__file__).resolve().parents[1]
+    for name in ("loop.sp", "trimrange.sp"):
+        lines = (root / "benches" / name).read_text().splitlines()
+        analyses = [index for index, line in enumerate(lines) if line == "op" or line.startswith("ac ")]
+        assert analyses, name
+        assert all(lines[index - 1] == OPERATING_POINT for index in analyses), name
