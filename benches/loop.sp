@@ -25,26 +25,26 @@ iprobe 0 fb dc 0 ac {iinj}
 
 .include load.spice
 
-* Every analysis takes its operating point from a 200 us power-up with a 20 us supply
-* ramp (optran), since Newton's method from zero volts does not find the started state of
-* the hold and the start-up leg. The setting goes before each analysis, because reset
+* Every analysis takes its operating point from a 200 us power-up after a supply step
+* (optran), since Newton's method from zero volts does not find the started state of the
+* hold and the start-up leg. The setting goes before each analysis, because reset
 * restores the default.
 * Per code: an operating point, then voltage injection and current injection.
 * The runs land in the plots op1 ac1 ac2 (code 0) and op2 ac3 ac4 (code 63).
 .control
 save v(vref) v(inn) v(fb) i(vprobe)
 
-optran 0 0 0 200n 200u 20u
+optran 0 0 0 200n 200u 0
 op
 let vref_code0_v = v(vref)
-optran 0 0 0 200n 200u 20u
+optran 0 0 0 200n 200u 0
 ac dec 20 1 1g
 let vinn_v = v(inn)
 let vfb_v = v(fb)
 alterparam vinj=0
 alterparam iinj=1
 reset
-optran 0 0 0 200n 200u 20u
+optran 0 0 0 200n 200u 0
 ac dec 20 1 1g
 let iprobe_i = i(vprobe)
 
@@ -52,17 +52,17 @@ alterparam code=63
 alterparam vinj=1
 alterparam iinj=0
 reset
-optran 0 0 0 200n 200u 20u
+optran 0 0 0 200n 200u 0
 op
 let vref_code63_v = v(vref)
-optran 0 0 0 200n 200u 20u
+optran 0 0 0 200n 200u 0
 ac dec 20 1 1g
 let vinn_v = v(inn)
 let vfb_v = v(fb)
 alterparam vinj=0
 alterparam iinj=1
 reset
-optran 0 0 0 200n 200u 20u
+optran 0 0 0 200n 200u 0
 ac dec 20 1 1g
 let iprobe_i = i(vprobe)
 

@@ -13,28 +13,28 @@ xdut vdd_pin 0 vref t0 t1 t2 t3 t4 t5 ostrimref
 
 .include load.spice
 
-* Each operating point comes from a 200 us power-up with a 20 us supply ramp (optran),
-* since Newton's method from zero volts does not find the started state of the hold and the
+* Each operating point comes from a 200 us power-up after a supply step (optran), since
+* Newton's method from zero volts does not find the started state of the hold and the
 * start-up leg. Each code gets its own operating point in one run, so all four share one mismatch draw.
 * The four results live in the plots op1 to op4, in the order of the runs.
 .control
 save v(vref)
-optran 0 0 0 200n 200u 20u
+optran 0 0 0 200n 200u 0
 op
 let vref_untrimmed_v = v(vref)
 alterparam code=0
 reset
-optran 0 0 0 200n 200u 20u
+optran 0 0 0 200n 200u 0
 op
 let vref_code0_v = v(vref)
 alterparam code=62
 reset
-optran 0 0 0 200n 200u 20u
+optran 0 0 0 200n 200u 0
 op
 let vref_code62_v = v(vref)
 alterparam code=63
 reset
-optran 0 0 0 200n 200u 20u
+optran 0 0 0 200n 200u 0
 op
 let vref_code63_v = v(vref)
 

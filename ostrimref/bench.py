@@ -47,9 +47,10 @@ SWEEP_AGREEMENT_V = 0.1e-3
 # The hold and the start-up leg latch, so Newton's method from zero volts either fails or
 # lands in a state the part never reaches, and ngspice's own fallback transient of 10 us
 # stops before the core has started. Every operating point of the whole macro is therefore
-# taken at the end of a 200 us pseudo-transient with a 20 us supply ramp. VREF agrees with
-# a converged Newton solution within 2 uV where one exists.
-OPERATING_POINT = "optran 0 0 0 200n 200u 20u"
+# taken at the end of a 200 us pseudo-transient after a supply step. optran's supply ramp is
+# left off: with it, ngspice 45 ended the power-up with an ideal current source at 15% of
+# its value. VREF agrees with a converged Newton solution within 2 uV where one exists.
+OPERATING_POINT = "optran 0 0 0 200n 200u 0"
 
 
 class BenchError(RuntimeError):
