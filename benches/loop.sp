@@ -27,16 +27,19 @@ iprobe 0 fb dc 0 ac {iinj}
 
 * Every analysis takes its operating point from a 200 us power-up after a supply step
 * (optran), since Newton's method from zero volts does not find the started state of the
-* hold and the start-up leg. The setting goes before each analysis, because reset
+* hold and the start-up leg. Gear's method keeps the power-up's last step free of the
+* trapezoidal rule's ringing, which optran would otherwise keep. The setting goes before each analysis, because reset
 * restores the default.
 * Per code: an operating point, then voltage injection and current injection.
 * The runs land in the plots op1 ac1 ac2 (code 0) and op2 ac3 ac4 (code 63).
 .control
 save v(vref) v(inn) v(fb) i(vprobe)
 
+option method=gear
 optran 0 0 0 200n 200u 0
 op
 let vref_code0_v = v(vref)
+option method=gear
 optran 0 0 0 200n 200u 0
 ac dec 20 1 1g
 let vinn_v = v(inn)
@@ -44,6 +47,7 @@ let vfb_v = v(fb)
 alterparam vinj=0
 alterparam iinj=1
 reset
+option method=gear
 optran 0 0 0 200n 200u 0
 ac dec 20 1 1g
 let iprobe_i = i(vprobe)
@@ -52,9 +56,11 @@ alterparam code=63
 alterparam vinj=1
 alterparam iinj=0
 reset
+option method=gear
 optran 0 0 0 200n 200u 0
 op
 let vref_code63_v = v(vref)
+option method=gear
 optran 0 0 0 200n 200u 0
 ac dec 20 1 1g
 let vinn_v = v(inn)
@@ -62,6 +68,7 @@ let vfb_v = v(fb)
 alterparam vinj=0
 alterparam iinj=1
 reset
+option method=gear
 optran 0 0 0 200n 200u 0
 ac dec 20 1 1g
 let iprobe_i = i(vprobe)

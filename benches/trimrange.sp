@@ -15,25 +15,29 @@ xdut vdd_pin 0 vref t0 t1 t2 t3 t4 t5 ostrimref
 
 * Each operating point comes from a 200 us power-up after a supply step (optran), since
 * Newton's method from zero volts does not find the started state of the hold and the
-* start-up leg. Each code gets its own operating point in one run, so all four share one mismatch draw.
+* start-up leg, integrated with Gear's method so that its last step does not ring. Each code gets its own operating point in one run, so all four share one mismatch draw.
 * The four results live in the plots op1 to op4, in the order of the runs.
 .control
 save v(vref)
+option method=gear
 optran 0 0 0 200n 200u 0
 op
 let vref_untrimmed_v = v(vref)
 alterparam code=0
 reset
+option method=gear
 optran 0 0 0 200n 200u 0
 op
 let vref_code0_v = v(vref)
 alterparam code=62
 reset
+option method=gear
 optran 0 0 0 200n 200u 0
 op
 let vref_code62_v = v(vref)
 alterparam code=63
 reset
+option method=gear
 optran 0 0 0 200n 200u 0
 op
 let vref_code63_v = v(vref)

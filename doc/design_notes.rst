@@ -223,11 +223,12 @@ Supply steps through Cc
       but it gave the capacitor rule of the next entry but one.
    2. An NMOS pair with a PMOS diode on each side and copies onto x (one through an NMOS
       mirror) keeps the NMOS inputs and still puts x on VSS. This is the landed stage. With
-      eleven 16/8 PMOS source units, a 5.1 pF VTAP filter and the capacitors below, a 1 V step
-      moves VREF by 0.37% to 1.29% and the 3 V swing by 0.57% to 0.93% over the five
-      corners, and 50 µs later VREF lies within 0.045% of its new value (supply_events bench,
-      landed). The source is PTAT while the ladder's current is not, so at cold code-63
-      parts M6 keeps only 0.8 to 1.5 µA, which sets the unit count.
+      eleven 16/8 PMOS source units, a 5.1 pF VTAP filter and the capacitors below, the worst
+      1 V step moves VREF by 0.63% (fast_hot) to 1.39% (slow_cold) and the 3 V swing by
+      0.58% to 0.97% over the five corners, and 50 µs later VREF lies within 0.045% of its
+      new value (supply_events bench, landed). The source is PTAT while the ladder's current
+      is not, so at cold code-63 parts M6 keeps only 0.8 to 1.5 µA, which sets the unit
+      count.
 
 Operating points of the latches
    With the lockout and the cut-off start-up leg, the benches that rest on an operating
@@ -239,12 +240,21 @@ Operating points of the latches
    before the core has started and reports no failure. Which netlists converged was a matter
    of luck: the new amplifier without any hold failed too, and without one hysteresis device
    it converged. Nodesets on the core's and the hold's nodes and a shunt of 1 Tohm on every
-   node did not make it converge at both codes. Every operating point of the whole macro is now the end of a 200 µs
-   pseudo-transient with a 20 µs supply ramp (``optran 0 0 0 200n 200u 20u``, in
-   ostrimref/bench.py, benches/loop.sp and benches/trimrange.sp), that is, the state the
-   part reaches on power-up. Where Newton's method does converge (tt, codes 0 and 63), VREF
-   agrees within 2 µV. The power-up costs about 3 s more per operating point on the
-   extracted core.
+   node did not make it converge at both codes. Every operating point of the whole macro,
+   and of the amplifier alone in the model bench's fit, is now the end of a 200 µs
+   pseudo-transient after a supply step (``optran 0 0 0 200n 200u 0``, in ostrimref/bench.py,
+   benches/loop.sp and benches/trimrange.sp), that is, the state the part reaches on
+   power-up. Where Newton's method does converge (tt, codes 0 and 63), VREF agrees within
+   2 µV. The power-up costs about 3 s more per operating point on the extracted core.
+
+   Two steps on the way failed. The model bench's transistor sweep and the amplifier's fit
+   first kept their nodesets from one started operating point and let Newton's method try
+   first. At -30 °C and 2.5 V the sweep then found VREF at 0 V, a held state, and the
+   amplifier alone at -40 °C and 2.5 V did the same. With optran's own supply ramp of 20 µs
+   (its sixth argument), the amplifier alone ended the power-up with VREF at 0.79 V, and the
+   voltage across Rb showed its ideal bias current source delivering about 15% of its value
+   (ngspice 45). The whole macro, which has no current source, agreed with Newton's method
+   within 2 µV with the ramp too, but the ramp is left off everywhere.
 
 Start-up overshoot through Cc
    With Cc at 2.05 pF the stage overshot on start-up by 6.5% to 8.1% at fs_cold and the

@@ -270,39 +270,47 @@ row below runs there and at the three locked corners in signoff/ostrimref.toml.
        0 V. The hold's 20/1 sink, driven from the 20/4 bias diode, parts from it at the
        skew corner and loses to the pull-up chain.
      - critical
-     - Not landed. A supply lockout with hysteresis and a sink of four whole bias units
-       against a keeper released at every corner and in 400 seeded samples. With the
-       NMOS-output stage its latch made the operating points of the loop, psrr and
-       trim-range benches land on held or unstarted states, and with the landed amplifier
-       those benches were not run (design notes, "Output stage and hold at five corners").
-     - start-up and overshoot rows at fs_cold and sf_hot in signoff/ostrimref_skew.toml;
-       listed on signoff/pending.
+     - A supply lockout with hysteresis asserts the hold below its trip point whatever the
+       core does. Its keeper needs no bias, and it lets go once four whole 20/4 bias units
+       outrun the keeper. While held, two diodes clamp x near 1.5 V, so M6 holds VREF at
+       VSS. Every start-up at the five corners and three supplies settles within 102 µs with
+       a peak of at most 3.05% over final. Operating points are taken from a power-up,
+       because the lockout's latch made bare ones land on the held state.
+     - start-up and overshoot rows at 2.5, 3.6 and 5.5 V at five corners;
+       doc/hold_margin.txt (``make hold-margin``, mismatch samples at fs_cold 5.5 V and
+       slow_cold 2.5 V).
    * - RV9
      - A 1 V supply step in 1 µs moves VREF by up to 36% at tt and a 3 V swing in 10 µs by
        2.9%, because x follows VDD and Cc carries each step onto VREF.
      - serious
-     - Not landed. An NMOS-input stage with its output on VSS and an NMOS output device
-       held every step within 1.2% over the five corners, but it needs the hold above,
-       whose operating points failed.
+     - The output stage is now an NMOS device with a PMOS source, and the NMOS-input first
+       stage puts x on VSS through PMOS diodes on both sides and an NMOS mirror, so Cc hangs
+       on no node that follows VDD. A 1 V step moves VREF by at most 1.39% and the 3 V swing
+       by at most 0.97% over the five corners, and 50 µs later VREF lies within 0.045% of
+       its new value.
      - supply_steps, supply_steps_settling, supply_swing and supply_swing_settling rows
-       (benches/supply_events.sp) at five corners; the rows that miss are on
-       signoff/pending. tests/test_event_decks.py checks the bench's measures.
+       (benches/supply_events.sp) at five corners. tests/test_event_decks.py checks the
+       bench's measures.
    * - RV10
      - A brown-out from 3.6 V to 1.5 or 2.0 V lets VREF follow VDD and overshoot by 21% to
        27% (tt) on the return.
      - serious
-     - Not landed. The lockout hold of RV8 on the NMOS output stage brought the peak to
-       6.1% (tt) and 7.8% (fs_cold), still over the 5% row.
+     - The lockout of RV8 holds VREF at VSS during the dip, and Cc of 4.1 pF keeps the
+       release from slewing x faster than the output can follow. The peak over final is at
+       most 2.4% at the five corners and VREF is back within 1% in at most 39 µs.
      - brownout_peak and brownout_recovery rows (benches/brownout.sp) at five corners;
-       listed on signoff/pending.
+       ``make startup-sweep`` for the slow ramps and dips.
    * - RV11
      - The start-up leg's and the hold's pull-up chains draw current for ever, and
        fast_hot reaches 16.1 to 17.3 µA against 16 µA.
      - moderate
-     - Not landed. A start-up leg with a cut-off latch drew 4 to 8 nA at rest, but with it
-       the loop bench's operating points found an unstarted core.
+     - The start-up leg's pull-up sits behind a cut-off latch that a copy of the core
+       current sets once the core runs (4 to 8 nA at rest), and the hold's keeper is off
+       once released. fast_hot draws at most 15.61 µA at code 63. The 10 µA stretch row at
+       tt reads 10.33 µA.
      - supply_current_every_supply and supply_current rows (code 63, 2.5, 3.6 and 5.5 V)
-       at five corners, and the stretch row at tt; listed on signoff/pending.
+       at five corners, and the stretch row at tt, which gates nothing and stands on
+       signoff/pending.
    * - RV12
      - The core's ground returns through its guard rings, about 2 mV proportional to
        temperature.
@@ -314,9 +322,8 @@ row below runs there and at the three locked corners in signoff/ostrimref.toml.
      - No planted fault aims at the hold's ratio, and one fault reaches its row only
        through the 20-minute model bench.
      - minor
-     - Open with the hold of RV8. The fault that draws the hold's sink as one bias unit
-       comes with that hold.
-     - listed on signoff/pending.
+     - HOLD_SINK_FIX
+     - HOLD_SINK_COVER
 
 Review of the plan for the output stage and the whole macro drawn
 -----------------------------------------------------------------
@@ -336,14 +343,14 @@ Review of the plan for the output stage and the whole macro drawn
        p2.
      - critical
      - Confirmed, and also found that Cc injects 2 pC per volt into VREF even when x follows
-       VDD. The attempts moved Cc off any node that follows VDD (design notes).
+       VDD. Cc now hangs between x, referred to VSS, and VREF (RV9).
      - the supply-step rows at five corners.
    * - RQ2
      - A hold gated off once the core runs fails the dip to 1.5 V, and a pull-up fed only
        from a bias is zero on a slow ramp.
      - critical
-     - The lockout attempt asserts below its trip point whatever the core does and keeps a
-       keeper that needs no bias.
+     - The lockout asserts below its trip point whatever the core does and keeps a keeper
+       that needs no bias (RV8).
      - the brown-out rows; the slow ramps of ``make startup-sweep``.
    * - RQ3
      - A settling band around the value before a 3 V event, or a fixed bound on an

@@ -49,8 +49,11 @@ SWEEP_AGREEMENT_V = 0.1e-3
 # stops before the core has started. Every operating point of the whole macro is therefore
 # taken at the end of a 200 us pseudo-transient after a supply step. optran's supply ramp is
 # left off: with it, ngspice 45 ended the power-up with an ideal current source at 15% of
-# its value. VREF agrees with a converged Newton solution within 2 uV where one exists.
-OPERATING_POINT = "optran 0 0 0 200n 200u 0"
+# its value. optran keeps the state of its last step with no Newton step after it, and the
+# trapezoidal rule leaves the kit's body-resistor nodes ringing there, so the power-up
+# integrates with Gear's method. VREF then agrees with a converged Newton solution within
+# 2 uV where one exists.
+OPERATING_POINT = "option method=gear\noptran 0 0 0 200n 200u 0"
 
 
 class BenchError(RuntimeError):

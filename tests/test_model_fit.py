@@ -294,8 +294,8 @@ def test_every_operating_point_of_the_macro_and_the_amplifier_comes_from_a_power
         lines = deck.splitlines()
         analyses = [index for index, line in enumerate(lines) if line == "op" or line.startswith(("ac ", "noise "))]
         assert analyses
-        assert all(lines[index - 1] == OPERATING_POINT for index in analyses)
-    assert OPERATING_POINT.split()[:4] == ["optran", "0", "0", "0"]
+        assert all("\n".join(lines[index - 2:index]) == OPERATING_POINT for index in analyses)
+    assert OPERATING_POINT.splitlines() == ["option method=gear", "optran 0 0 0 200n 200u 0"]
 
 def test_the_signoff_decks_take_the_same_power_up_before_every_analysis():
     from pathlib import Path
@@ -305,4 +305,4 @@ def test_the_signoff_decks_take_the_same_power_up_before_every_analysis():
         lines = (root / "benches" / name).read_text().splitlines()
         analyses = [index for index, line in enumerate(lines) if line == "op" or line.startswith("ac ")]
         assert analyses, name
-        assert all(lines[index - 1] == OPERATING_POINT for index in analyses), name
+        assert all("\n".join(lines[index - 2:index]) == OPERATING_POINT for index in analyses), name

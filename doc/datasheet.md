@@ -49,38 +49,37 @@ these runs:
 
 | Run | Command | Commit | What is simulated |
 |---|---|---|---|
-| A | `signoff run signoff/ostrimref.toml -j 6` | bdf5d8a | extracted core and ladder, schematic amplifier and start-up leg |
-| B1 | `signoff sim -j 2 --out build/sim_current_sc signoff/ostrimref.toml current --corner slow_cold --at temp=-40 --at vdd=2.5` | 5d9a0c5 | as run A |
-| B2 | `signoff sim -j 2 --out build/sim_current_fh signoff/ostrimref.toml current --corner fast_hot --at temp=125 --at vdd=5.5` | 5d9a0c5 | as run A |
-| C | `make datasheet-plots` | 5d9a0c5 | schematic |
-| D | `make noise` | 5d9a0c5 | schematic |
-| E | `signoff sim -j 1 --out build/sim_model_CORNER signoff/ostrimref.toml model --corner CORNER`, once for each corner | 2332d1b | as run A for the transistors, and the Verilog-A model fitted from the same blocks |
+| A | `signoff sim -j 5 signoff/ostrimref.toml accuracy tempco line psrr current startup loop supply_events brownout trimrange model` | fe36e2e | extracted core and ladder, schematic amplifier and start-up leg |
+| A2 | `signoff sim -j 3 signoff/ostrimref_skew.toml startup supply_events brownout current loop` | fe36e2e | as run A, at fs_cold and sf_hot |
+| C | `make datasheet-plots` | RUN_C_COMMIT | schematic |
+| D | `make noise` | RUN_D_COMMIT | schematic |
+| E | `signoff sim -j 3 signoff/ostrimref.toml model` | 9e74654 | as run A for the transistors, and the Verilog-A model fitted from the same blocks |
+| H | `make hold-margin` | RUN_H_COMMIT | schematic amplifier, extracted core and ladder |
 
-The netlists, benches and layout scripts are the same at all three commits. Run A is the sign-off
-run of the README, which ends in SIGNOFF OPEN with every failure on signoff/pending. The same
-run inside `make test` (.ci/run on a clean clone) at commit ffe6fbd printed the figures of
-runs A and E again, to the digits of the table.
+Run A's model bench failed, because its operating points still used nodesets and landed on
+the held state; commit 9e74654 changed only how the benches take their operating points, and
+run E is the model bench after it.
 
 | Parameter | Condition | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| VREF after trim (V) | 27 °C, 3.6 V | 1.1952 to 1.2048 | 1.20128 (code 42) | 1.19830 (code 39) | 1.19925 (code 43) | A |
-| VREF before trim, code 41 (V) | 27 °C, 3.6 V | | 1.1979 | 1.2050 | 1.1925 | A |
-| Trim spare, worst of 16 mismatch samples (%) | 27 °C, 3.6 V | at least 1 | 7.17 | 6.64 | 6.72 | A |
-| Tempco, box method (ppm/°C) | -40 to 125 °C | at most 200 (stretch 100) | 16.4 | 14.6 | 50.2 | A |
-| Line regulation (mV/V) | 2.5 to 5.5 V | at most 8 | 0.42 | 0.46 | 0.52 | A |
-| PSRR at 10 kHz (dB) | 10 pF load | at least 30 (stretch 40) | 46.6 | 41.8 | 46.8 | A |
-| Supply current at code 63 (µA) | | at most 16 at tt | 12.35 | 9.17 | 17.28 | A, B1, B2 |
-| Start-up time (µs) | 10 µs ramp to 2.5 V, to within 1% | at most 200 | 35.0 | 45.0 | 27.7 | A |
-| Start-up time (µs) | 10 µs ramp to 3.6 V and to 5.5 V | at most 200 | 24.7 and 19.6 | 27.2 and 21.6 | 21.7 and 18.0 | A |
-| Start-up overshoot (%) | ramps to 2.5, 3.6 and 5.5 V | at most 5 | below 1e-7 | below 1e-7 | below 1e-7 | A |
-| Phase margin (°) | 10 pF, worse of codes 0 and 63 | at least 55 | 65.9 | 68.7 | 61.8 | A |
-| Loop unity-gain frequency (MHz) | 10 pF, code 63 | | 0.48 | 0.36 | 0.60 | A |
-| Model against transistors (mV) | -40 to 125 °C, codes trimmed, 0 and 63 | at most 1.5 | 0.46 | 0.55 | 0.49 | E |
+| VREF after trim (V) | 27 °C, 3.6 V | 1.1952 to 1.2048 | 1.20019 (code 42) | 1.20079 (code 40) | 1.20163 (code 44) | A |
+| VREF before trim, code 41 (V) | 27 °C, 3.6 V | | 1.1968 | 1.2041 | 1.1912 | A |
+| Trim spare, worst of 16 mismatch samples (%) | 27 °C, 3.6 V | at least 1 | 6.87 | 6.42 | 6.41 | A |
+| Tempco, box method (ppm/°C) | -40 to 125 °C | at most 200 (stretch 100) | 18.9 | 7.0 | 53.7 | A |
+| Line regulation (mV/V) | 2.5 to 5.5 V | at most 8 | 0.19 | 0.31 | 0.10 | A |
+| PSRR at 10 kHz (dB) | 10 pF load | at least 30 (stretch 40) | 52.7 | 46.0 | 55.8 | A |
+| Supply current at code 63 (µA) | corner's own supply | at most 16 (stretch 10 at tt) | 10.33 | 6.95 | 15.61 | A |
+| Start-up time (µs) | 10 µs ramp to 2.5 V, to within 1% | at most 200 | 77.9 | 101.6 | 61.7 | A |
+| Start-up time (µs) | 10 µs ramp to 3.6 V and to 5.5 V | at most 200 | 65.0 and 59.7 | 78.2 and 68.2 | 54.2 and 50.4 | A |
+| Start-up overshoot (%) | ramps to 2.5, 3.6 and 5.5 V | at most 5 | 0 | 0.31 | 0 | A |
+| Phase margin (°) | 10 pF, worse of codes 0 and 63 | at least 55 | 80.2 | 70.2 | 82.7 | A |
+| Gain margin (dB) | 10 pF, worse of codes 0 and 63 | | 14.7 | 16.0 | 13.5 | A |
+| Loop unity-gain frequency (MHz) | 10 pF, code 63 | | 0.12 | 0.08 | 0.17 | A |
+| Model against transistors (mV) | -40 to 125 °C, codes trimmed, 0 and 63 | at most 1.5 | MODEL_TT | MODEL_SC | MODEL_FH | E |
 
-Every binding row and both stretch rows are met at every corner. The PSRR stretch row has the
-least margin, 1.8 dB at slow_cold, where the core's share through its mirror gate sets the
-total. The specification states the supply current at tt only. Note that at fast_hot the
-macro draws 17.3 µA at code 63, where the ladder current is largest.
+Every binding row and both locked stretch rows are met at every corner. The 10 µA stretch row
+on supply current at tt reads 10.33 µA and is not met. At fast_hot the macro draws 15.61 µA
+at code 63 and 5.5 V, where the ladder current is largest.
 
 The schematic records beyond the three corners give:
 
@@ -144,48 +143,51 @@ doc/noise.txt holds the run's checks and the spectrum.
 
 ## Supply steps, brown-out and supply current
 
-These rows come from the benches benches/supply_events.sp, benches/brownout.sp and
-benches/current.sp, run by `signoff sim signoff/ostrimref.toml supply_events brownout current`
-and `signoff sim signoff/ostrimref_skew.toml startup supply_events brownout current loop`, on
-the netlists of spice/, unchanged since commit 0e4fb1b (core and ladder extracted, amplifier and
-start-up leg schematic). The skew
-configuration adds fs_cold (fs, -40 °C, 5.5 V, low passives) and sf_hot (sf, 125 °C, 2.5 V,
-high passives) to the three locked corners. They are not met yet and stand on signoff/pending.
+These rows come from benches/supply_events.sp, benches/brownout.sp, benches/current.sp,
+benches/startup.sp and benches/loop.sp in runs A and A2. Run A2 adds fs_cold (fs, -40 °C,
+5.5 V, low passives) and sf_hot (sf, 125 °C, 2.5 V, high passives) to the three locked corners.
 
 | Figure | Limit | tt | slow_cold | fast_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
-| Start-up at 2.5 / 3.6 / 5.5 V (µs) | 200 | 35.0 / 24.7 / 19.6 | 45.0 / 27.2 / 21.6 | 27.7 / 21.7 / 18.0 | 32.5 / 19.9 / never | 36.5 / 29.0 / 24.3 |
-| 1 V step in 1 µs, worst excursion (%) | 2 | 36.5 | 46.4 | 20.9 | 146.7 | 35.4 |
-| 3 V swing in 10 µs, excursion (%) | 2 | 3.26 | 36.7 | 2.47 | 356 | 4.42 |
-| Distance from the settled value 50 µs after a step (%) | 0.1 | 0.000 | 0.0001 | 0.000 | 100 | 0.0001 |
-| Brown-out peak over final, dip to 1.5 / 2.0 V (%) | 5 | 21.1 / 26.8 | 19.6 / 25.5 | 18.9 / 26.9 | 20.3 / 25.1 | 16.8 / 27.4 |
-| Brown-out recovery to 1%, dip to 1.5 / 2.0 V (µs) | 50 | 7.6 / 2.2 | 11.6 / 4.1 | 4.6 / 1.1 | 5.8 / 2.7 | 9.5 / 1.8 |
-| Phase margin, worse of codes 0 and 63 (°) | 55 | 65.9 | 68.7 | 61.8 | not measured | 71.0 |
+| Start-up at 2.5 / 3.6 / 5.5 V (µs) | 200 | 77.9 / 65.0 / 59.7 | 101.6 / 78.2 / 68.2 | 61.7 / 54.2 / 50.4 | 78.1 / 63.7 / 56.9 | 93.0 / 83.6 / 78.2 |
+| Start-up peak over final, worst supply (%) | 5 | 0 | 0.31 | 0 | 3.05 | 0 |
+| 1 V step in 1 µs, worst excursion (%) | 2 | 0.90 | 1.39 | 0.63 | 1.29 | 0.79 |
+| 3 V swing in 10 µs, excursion (%) | 2 | 0.73 | 0.97 | 0.58 | 0.93 | 0.65 |
+| Distance from the settled value 50 µs after an event (%) | 0.1 | 0.019 | 0.045 | 0.007 | 0.008 | 0.045 |
+| Brown-out peak over final, dip to 1.5 / 2.0 V (%) | 5 | 0.00 / 0.31 | 0.00 / 0.52 | 0.00 / 1.09 | 2.14 / 2.40 | 0.00 / 0.10 |
+| Brown-out recovery to 1%, dip to 1.5 / 2.0 V (µs) | 50 | 26.2 / 22.3 | 35.0 / 38.5 | 21.9 / 0.1 | 32.4 / 31.5 | 39.3 / 15.2 |
+| Phase margin, worse of codes 0 and 63 (°) | 55 | 80.2 | 70.2 | 82.7 | 70.6 | 85.6 |
+| Gain margin, worse of codes 0 and 63 (dB) | | 14.7 | 16.0 | 13.5 | 13.6 | 15.7 |
 
-A step of the supply moves VREF because the output device is a PMOS whose gate node x
-follows VDD, and the compensation capacitor from x to VREF carries each step onto the output.
-doc/supply_event.png shows VREF through a 1 V step from 3.5 V and back at tt
-(scripts/plot_supply_event.py, schematic): the step down pulls VREF 0.41 V low before it
-recovers in about 5 µs. Users who cannot keep the supply's slope below about 0.1 V/µs should
-filter VREF or the supply until the output stage is reworked (doc/design_notes.rst,
-"Output stage and hold at five corners").
+The steps are 1 V in 1 µs up and down between 2.5 and 3.5, 3.5 and 4.5, and 4.5 and 5.5 V,
+and 3 V in 10 µs both ways between 2.5 and 5.5 V. The excursion is taken against VREF before
+each event, and the settling 50 µs after it against the value VREF settles to at the new
+supply. The output device is an NMOS whose gate node x is referred to VSS, so a supply step
+reaches VREF only through the PMOS source's output resistance and the core.
+doc/supply_event.png shows VREF through a 1 V step from 3.5 V and back at tt (run C).
+
+The brown-out dips from 3.6 V to 1.5 or 2.0 V for 20 µs with 1 µs edges. Below its trip point
+the supply lockout holds VREF at VSS, so VREF falls during the dip, and the peak is taken over
+its final value from the start of the dip. At fast_hot the dip to 2.0 V does not trip the
+lockout: VREF is back within 1% 0.1 µs after the return, where a held part takes about 20 µs,
+and it moves by 1.09% at most.
 
 Supply current at code 63, read from the end of a transient (µA):
 
 | Corner | 2.5 V | 3.6 V | 5.5 V |
 |---|---|---|---|
-| tt | 11.96 | 12.35 | 13.32 |
-| slow_cold | 9.17 | 9.55 | 10.71 |
-| fast_hot | 16.06 | 16.47 | 17.28 |
-| fs_cold | 11.88 | 12.34 | 75.9, held |
-| sf_hot | 11.99 | 12.33 | 13.04 |
+| tt | 10.00 | 10.33 | 10.91 |
+| slow_cold | 6.95 | 7.23 | 7.78 |
+| fast_hot | 14.59 | 14.97 | 15.61 |
+| fs_cold | 8.83 | 9.16 | 9.86 |
+| sf_hot | 11.01 | 11.31 | 11.81 |
 
-The limit is 16 µA at every corner and supply. fast_hot misses it, mostly through the
-always-on pull-up chains of the start-up leg and the output hold. At fs_cold and 5.5 V the
-hold never lets go, so VREF stays at 0 V, the hold's inverter draws most of the 75.9 µA, and
-the supply-step, settling and phase-margin figures there describe a part that did not start.
-The start-up, phase-margin and tt supply-current figures of the locked corners come from the
-sign-off run of the README, the others from the runs named above.
+The limit is 16 µA at every corner and supply. fast_hot binds, because the amplifier's bias
+is PTAT and the ladder's current is set by the resistor corner.
+
+### Output hold
+
+HOLD_SECTION
 
 ## Curves
 
