@@ -28,8 +28,8 @@ iprobe 0 fb dc 0 ac {iinj}
 * Every analysis takes its operating point from a 200 us power-up after a supply step
 * (optran), since Newton's method from zero volts does not find the started state of the
 * hold and the start-up leg. Gear's method keeps the power-up's last step free of the
-* trapezoidal rule's ringing, which optran would otherwise keep. The setting goes before each analysis, because reset
-* restores the default.
+* trapezoidal rule's ringing, which optran would otherwise keep. The settings go before
+* each analysis, because reset restores the defaults.
 * Per code: an operating point, then voltage injection and current injection.
 * The runs land in the plots op1 ac1 ac2 (code 0) and op2 ac3 ac4 (code 63).
 .control

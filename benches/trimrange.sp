@@ -15,7 +15,8 @@ xdut vdd_pin 0 vref t0 t1 t2 t3 t4 t5 ostrimref
 
 * Each operating point comes from a 200 us power-up after a supply step (optran), since
 * Newton's method from zero volts does not find the started state of the hold and the
-* start-up leg, integrated with Gear's method so that its last step does not ring. Each code gets its own operating point in one run, so all four share one mismatch draw.
+* start-up leg. Gear's method keeps its last step from ringing. Each code gets its own
+* operating point in one run, so all four share one mismatch draw.
 * The four results live in the plots op1 to op4, in the order of the runs.
 .control
 save v(vref)

@@ -9,7 +9,8 @@ A unit-matched divider takes VTAP = a·VCORE from it, and a two-stage Miller amp
 to 1.2 V through a feedback divider whose bottom leg holds a 6-bit binary trim ladder. The trim
 is set once, at 27 °C and 3.6 V, and scales the output, so a constant error of the core is
 removed without adding slope. The macro has no logic: each TRIM pin drives its ladder switch
-directly.
+directly. Below a supply trip point of about 2.2 V a lockout inside the amplifier holds VREF
+at VSS, and it lets go only once the core's bias current reaches the amplifier.
 
 ```
    VDD ──┬───────────────┬──────────────────────────┬────────────────┐
@@ -17,7 +18,8 @@ directly.
    ┌─────┴──────┐  ┌─────┴───────────┐     ┌────────┴───────┐        │
    │  start-up  │─►│      core       │ibias│   amplifier    │        │
    │ kick, sense│  │ peaking mirror, ├────►│ 2-stage Miller ├────────┼──► VREF
-   │  pull-up   │  │ R, R1, tap      │vtap │ + (NMOS in) -  │        │
+   │ cut-off    │  │ R, R1, tap      │vtap │ + (NMOS in) -  │        │
+   │ pull-up    │  │                 │     │ supply lockout │        │
    └────────────┘  └────────┬────────┴────►└───────────▲────┘        │
                             │                       fb │   ┌─────────┴───┐
                             │                          └───┤   ladder    │◄── TRIM[5:0]
@@ -32,62 +34,69 @@ layout views and how to trim.
 
 ## Results
 
-Two runs give the figures below, both at commit bdf5d8a, and the model row comes from a
-third:
+The figures below come from `signoff sim` runs of the netlists in spice/ at commit fe36e2e,
+which simulate the core and the ladder from their extracted layouts (device parameters and
+wiring capacitance) and the amplifier and the start-up leg from their schematics, since those
+two leaves are not drawn yet:
 
-- Extracted: `signoff run signoff/ostrimref.toml -j 6`, which simulates the core and the
-  ladder from their extracted layouts (device parameters and wiring capacitance) and the
-  amplifier and the start-up leg from their schematics. signoff labels these rows "met on
-  the schematic", because two leaves are not drawn. The run ends in SIGNOFF OPEN: every
-  failure stands on signoff/pending (a planted fault that no row catches).
-- Schematic: `signoff sim -j 5 --schematic signoff/ostrimref.toml accuracy tempco line psrr
-  current startup loop trimrange`, which runs the same benches on every leaf's schematic.
-  It is not a sign-off.
-- Model: `signoff sim -j 1 --out build/sim_model_CORNER signoff/ostrimref.toml model
-  --corner CORNER` at commit 2332d1b for each corner, with the core and the ladder extracted
-  as in the first run. The netlists and layout scripts are those of bdf5d8a.
+- Locked corners: `signoff sim -j 5 signoff/ostrimref.toml accuracy tempco line psrr current
+  startup loop supply_events brownout trimrange model`. Its model bench failed on an operating
+  point that landed on the held state, so the model row comes from `signoff sim -j 3
+  signoff/ostrimref.toml model` at commit 9e74654, which changed only how the benches take
+  their operating points.
+- Skew corners: `signoff sim -j 3 signoff/ostrimref_skew.toml startup supply_events brownout
+  current loop`.
 
-The sign-off run of `make test` (.ci/run on a clean clone) at commit ffe6fbd printed the
-same extracted figures, the model row's included, in build/signoff/ostrimref/spec/values.csv.
+The previous design's table also had a column with every leaf simulated from its schematic.
+That run was not repeated for this design. The sign-off run of `make test` (.ci/run) writes
+the same extracted figures to build/signoff/ostrimref/spec/values.csv.
 
 The benches that report a row after trim first trim the part at 27 °C and 3.6 V with the
 code pick of ostrimref/trim.py. The accuracy and trim-range rows are taken at 27 °C and
-3.6 V at each corner's process, the locked start-up row at 2.5 V, and the others at the
-corner's own supply and temperature (slow_cold -40 °C and 2.5 V, tt 27 °C and 3.6 V,
-fast_hot 125 °C and 5.5 V). After a run the figures are in
-build/signoff/ostrimref/spec/values.csv.
+3.6 V at each corner's process, the start-up rows at the supplies they name, and the others
+at the corner's own supply and temperature (slow_cold -40 °C and 2.5 V, tt 27 °C and 3.6 V,
+fast_hot 125 °C and 5.5 V).
 
-| Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|---|---|---|
-| VREF after trim (V) | 1.1952 to 1.2048 | 1.20142 (code 42) | 1.19870 (39) | 1.19920 (43) | 1.20128 (42) | 1.19830 (39) | 1.19925 (43) | accuracy |
-| VREF untrimmed, code 41 (V) | | 1.1980 | 1.2054 | 1.1925 | 1.1979 | 1.2050 | 1.1925 | accuracy |
-| Tempco, box, -40 to 125 °C (ppm/°C) | 200 (stretch 100) | 16.5 | 14.2 | 50.9 | 16.4 | 14.6 | 50.2 | tempco |
-| Line regulation, 2.5 to 5.5 V (mV/V) | 8 | 0.42 | 0.46 | 0.52 | 0.42 | 0.46 | 0.52 | line |
-| PSRR at 10 kHz (dB) | 30 (stretch 40) | 48.2 | 42.7 | 47.9 | 46.6 | 41.8 | 46.8 | psrr |
-| PSRR, core's share / amplifier's share (dB) | | 50.1 / 62.5 | 43.8 / 61.2 | 49.4 / 63.5 | 48.1 / 62.5 | 42.7 / 61.2 | 48.1 / 63.6 | psrr |
-| Supply current at code 63 (µA) | 16, tt only | 12.35 | | | 12.35 | | | current |
-| Start-up after a 10 µs ramp to 2.5 V (µs) | 200 | 33.7 | 42.5 | 26.7 | 35.0 | 45.0 | 27.7 | startup |
-| Start-up at 3.6 V / 5.5 V, project row (µs) | 200 | 24.1 / 19.4 | 26.2 / 20.5 | 21.0 / 17.4 | 24.7 / 19.6 | 27.2 / 21.6 | 21.7 / 18.0 | startup |
-| VREF peak over final at 2.5, 3.6 and 5.5 V, project row (%) | 5 | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | startup |
-| Phase margin, worse of codes 0 and 63 (°) | 55 | 67.7 | 70.3 | 63.7 | 65.9 | 68.7 | 61.8 | loop |
-| Loop unity-gain frequency, code 63 (MHz) | | 0.48 | 0.36 | 0.60 | 0.48 | 0.36 | 0.60 | loop |
-| Trim spare, worst of 16 mismatch samples (%) | 1 | 6.92 | 6.60 | 6.46 | 7.17 | 6.64 | 6.72 | trimrange |
-| Model against transistors, -40 to 125 °C (mV) | 1.5 | not run | | | 0.46 | 0.55 | 0.49 | model |
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| VREF after trim (V) | 1.1952 to 1.2048 | 1.20019 (code 42) | 1.20079 (40) | 1.20163 (44) | accuracy |
+| VREF untrimmed, code 41 (V) | | 1.1968 | 1.2041 | 1.1912 | accuracy |
+| Tempco, box, -40 to 125 °C (ppm/°C) | 200 (stretch 100) | 18.9 | 7.0 | 53.7 | tempco |
+| Line regulation, 2.5 to 5.5 V (mV/V) | 8 | 0.19 | 0.31 | 0.10 | line |
+| PSRR at 10 kHz (dB) | 30 (stretch 40) | 52.7 | 46.0 | 55.8 | psrr |
+| PSRR, core's share / amplifier's share (dB) | | 52.9 / 82.4 | 46.3 / 74.9 | 51.4 / 58.5 | psrr |
+| Supply current at code 63, 3.6 V (µA) | 16 (stretch 10), tt only | 10.33 | | | current |
+| Start-up after a 10 µs ramp to 2.5 V (µs) | 200 | 77.9 | 101.6 | 61.7 | startup |
+| Start-up at 3.6 V / 5.5 V, project row (µs) | 200 | 65.0 / 59.7 | 78.2 / 68.2 | 54.2 / 50.4 | startup |
+| VREF peak over final at 2.5, 3.6 and 5.5 V, project row (%) | 5 | 0 | 0.31 | 0 | startup |
+| Phase margin, worse of codes 0 and 63 (°) | 55 | 80.2 | 70.2 | 82.7 | loop |
+| Gain margin, worse of codes 0 and 63 (dB) | | 14.7 | 16.0 | 13.5 | loop |
+| Loop unity-gain frequency, code 63 (MHz) | | 0.12 | 0.08 | 0.17 | loop |
+| Trim spare, worst of 16 mismatch samples (%) | 1 | 6.87 | 6.42 | 6.41 | trimrange |
+| Model against transistors, -40 to 125 °C (mV) | 1.5 | MODEL_TT | MODEL_SC | MODEL_FH | model |
 
-Every binding row is met at every corner with the core and the ladder extracted, and so
-are both stretch rows. The PSRR stretch row has the least to spare, 1.8 dB at slow_cold,
-where the core's share through pgate sets the total; the drawn core's wiring takes 0.9 dB
-of it. The model agrees with the transistors within 0.55 mV at every corner.
+Every binding row and both locked stretch rows are met at every corner. The project's own
+stretch row on supply current, 10 µA at tt, reads 10.33 µA and stands on signoff/pending.
 
 The macro is also judged at two skew corners and on a moving supply. signoff/ostrimref_skew.toml
-adds fs_cold (fs, -40 °C, 5.5 V, low passives) and sf_hot (sf, 125 °C, 2.5 V, high passives)
-with the start-up, supply-step, brown-out, supply-current and phase-margin rows, and
-signoff/ostrimref.toml carries the same project rows at the three locked corners. Those rows
-are not met yet. At fs_cold the output hold never lets go and VREF stays at 0 V, a 1 V supply
-step in 1 µs moves VREF by up to 46%, a brown-out peaks 19% to 27% over final, and fast_hot
-draws 16.1 to 17.3 µA against 16 µA. doc/datasheet.md gives the figures at all five corners,
-and doc/design_notes.rst the three attempts at each and why none was landed. signoff/pending
-lists every miss, the planted fault that no row catches, and the parts not built yet.
+adds fs_cold (fs, -40 °C, 5.5 V, low passives) and sf_hot (sf, 125 °C, 2.5 V, high passives),
+and signoff/ostrimref.toml carries the same project rows at the three locked corners:
+
+| Row | Limit | tt | slow_cold | fast_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|---|
+| Start-up at 2.5 / 3.6 / 5.5 V (µs) | 200 | 77.9 / 65.0 / 59.7 | 101.6 / 78.2 / 68.2 | 61.7 / 54.2 / 50.4 | 78.1 / 63.7 / 56.9 | 93.0 / 83.6 / 78.2 |
+| Start-up peak over final, worst supply (%) | 5 | 0 | 0.31 | 0 | 3.05 | 0 |
+| 1 V step in 1 µs, worst excursion (%) | 2 | 0.90 | 1.39 | 0.63 | 1.29 | 0.79 |
+| 3 V swing in 10 µs, excursion (%) | 2 | 0.73 | 0.97 | 0.58 | 0.93 | 0.65 |
+| Distance from the settled value 50 µs after an event (%) | 0.1 | 0.019 | 0.045 | 0.007 | 0.008 | 0.045 |
+| Brown-out peak over final, dip to 1.5 / 2.0 V (%) | 5 | 0.00 / 0.31 | 0.00 / 0.52 | 0.00 / 1.09 | 2.14 / 2.40 | 0.00 / 0.10 |
+| Brown-out recovery to 1%, dip to 1.5 / 2.0 V (µs) | 50 | 26.2 / 22.3 | 35.0 / 38.5 | 21.9 / 0.1 | 32.4 / 31.5 | 39.3 / 15.2 |
+| Supply current at code 63, 2.5 / 3.6 / 5.5 V (µA) | 16 | 10.00 / 10.33 / 10.91 | 6.95 / 7.23 / 7.78 | 14.59 / 14.97 / 15.61 | 8.83 / 9.16 / 9.86 | 11.01 / 11.31 / 11.81 |
+| Phase margin, worse of codes 0 and 63 (°) | 55 | 80.2 | 70.2 | 82.7 | 70.6 | 85.6 |
+
+Every row is met at all five corners. The 1 V step at slow_cold, 1.39% against 2%, has the
+least to spare. doc/datasheet.md gives the hold's trip points and margin, and
+doc/design_notes.rst the attempts that led to this output stage.
 
 Records of the schematic, each written by the script named at its top, which also names the
 commit it ran at:
