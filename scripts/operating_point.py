@@ -27,7 +27,6 @@ xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 vunit unit_top 0 0.1
 xunit unit_top 0 0 {unit_cell} l={unit_length}
 
-{integration}
 .control
 {operating_point}
 op
@@ -42,12 +41,6 @@ print vcore_v vtap_v vref_v id_ua idd_ua
 """
 
 NAMES = ("vcore_v", "vtap_v", "vref_v", "id_ua", "idd_ua")
-
-# The power-up integrates with Gear's method. optran keeps the state of its last step, and
-# there the trapezoidal rule leaves the kit's 50 ohm body-resistor nodes ringing by a few mV,
-# so the supply current carried their charging current (2.1 uA against 9.1 uA from a
-# transient at slow_cold, 27 C, 3.6 V). These decks hold no other transient.
-INTEGRATION = ".option method=gear"
 
 # impact ionization
 ISUB_VDD = 5.5
@@ -68,7 +61,6 @@ xdut vdd_pin 0 vref t0 t1 t2 t3 t4 t5 ostrimref
 cload vref 0 10p
 xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-{integration}
 .control
 {operating_point}
 op
@@ -117,7 +109,7 @@ def substrate_table(code: int, trims: list) -> None:
         (folder / ".spiceinit").write_text(kit.SPICEINIT)
         deck = ISUB_DECK.format(code=code, header=kit.header("tt", temp=temp, vdd=ISUB_VDD),
                                 netlist=kit.netlist(), trims="\n".join(trims),
-                                operating_point=bench.OPERATING_POINT, integration=INTEGRATION,
+                                operating_point=bench.OPERATING_POINT,
                                 lets="\n".join(lets), prints="\n".join(prints))
         values = spice.read_values(spice.run(deck, folder, "isub"), names)
         for index, (path, _) in enumerate(devices):
@@ -137,7 +129,7 @@ def main() -> int:
         trims += [f"vtrim{bit} trim{bit}_drive 0 {level}", f"rtrim{bit} trim{bit}_drive t{bit} 1k"]
     print(f"Written by scripts/operating_point.py (make operating-point) from operating points of "
           f"the schematic at code {code}, {records.netlist_revision()}. Each is the end of a "
-          f"power-up, {bench.OPERATING_POINT}, by Gear's method.\n")
+          f"power-up, {bench.OPERATING_POINT.splitlines()[-1]}, by Gear's method.\n")
     print("corner     temp  vdd   VCORE (V) VTAP (V) VREF (V) ID (uA) IDD (uA)")
     for corner in kit.corners():
         for temp, vdd in ((None, None), (27, 3.6)):
@@ -149,7 +141,7 @@ def main() -> int:
             (folder / ".spiceinit").write_text(kit.SPICEINIT)
             deck = DECK.format(code=code, header=kit.header(corner, temp=temp, vdd=vdd),
                                netlist=kit.netlist(), trims="\n".join(trims),
-                               operating_point=bench.OPERATING_POINT, integration=INTEGRATION,
+                               operating_point=bench.OPERATING_POINT,
                                unit_cell=core.UNIT_CELL, unit_length=core.UNIT_LENGTH_UM,
                                r_units=core.R_UNITS)
             values = spice.read_values(spice.run(deck, folder, "op"), NAMES)

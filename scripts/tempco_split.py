@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ostrimref import kit, ladder, measure, records, spice  # noqa: E402
+from ostrimref import bench, kit, ladder, measure, records, spice  # noqa: E402
 
 OUTPUT = ROOT / "doc" / "tempco_split.txt"
 FOLDER = ROOT / "build" / "tempco_split"
@@ -31,6 +31,7 @@ rsupply vsup vdd_pin 1
 xdut vdd_pin 0 vref t0 t1 t2 t3 t4 t5 ostrimref
 .include {benches}/load.spice
 .control
+{operating_point}
 op
 let vref_v = v(vref)
 let vcore_v = v(xdut.vcore)
@@ -48,7 +49,8 @@ def point(condition, temp):
     (folder / ".spiceinit").write_text(kit.SPICEINIT)
     deck = DECK.format(temp=temp, process=process, passives=passives, vdd=vdd,
                        header=kit.condition_header(process, passives, passives, temp=temp, vdd=vdd),
-                       netlist=kit.netlist(), code=ladder.NOMINAL_CODE, benches=ROOT / "benches")
+                       netlist=kit.netlist(), code=ladder.NOMINAL_CODE, benches=ROOT / "benches",
+                       operating_point=bench.OPERATING_POINT)
     log = spice.run(deck, folder, f"t{temp:g}".replace("-", "m"))
     return spice.read_values(log, ("vref_v", "vcore_v", "drop_v"))
 
