@@ -270,7 +270,9 @@ Gain margin with twelve Rz units
    but the gain margin was only 6.8 to 8.3 dB. Above the zero the first stage drives Rz,
    and gm1·Rz with the feedback factor left the loop near 0 dB up to the mirror poles. Rz is
    now six units (88 kΩ): the phase margin is 70.2° to 85.6° and the gain margin 13.5 to
-   16.0 dB over the five corners and both codes (loop bench, landed).
+   16.0 dB over the five corners and both codes (loop bench, landed). The unity gain is
+   79 to 203 kHz, below the 0.5 MHz that the architecture budgeted. No row reads it, and
+   PSRR at 10 kHz rose to 46.0 dB at slow_cold, where the core's share sets it.
 
 Hold on an NMOS output stage
    Pulling x to VDD while held turns M6 on and holds VREF at VSS, but after the release x

@@ -56,7 +56,7 @@ xm5 na na vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=14 l=3.5 ad=4.06 as=4.06 pd=28.
 * x is referred to VSS, so it need not follow VDD. The inn side sources into x and the
 * inp side sinks from it through an NMOS mirror.
 xm4 x nd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=14 l=3.5 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; equal to M3
-xm8 ng na vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=14 l=3.5 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; equal to M5, same VSD as M4 so impact ionization cancels at x
+xm8 ng na vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=14 l=3.5 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; equal to M5, near M4's VSD, so most of their substrate currents cancel at x (1.7 nA left at 5.5 V, tt)
 xm9 ng ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 25 um2, its pole above 2 MHz
 xm10 x ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
