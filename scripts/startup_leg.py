@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Standing current and kick leakage of the start-up leg, with the core's nodes held at their
-operating point (VCORE and pgate from a run of the core at the same corner)."""
+"""Current that the start-up leg draws at rest, and the leakage of its kick device into pgate,
+at the five corners of the start-up sweep and the supplies 2.5, 3.6 and 5.5 V. The leg runs
+alone with VCORE and pgate held where a run of the core with the leg puts them."""
 
 import sys
 from pathlib import Path
@@ -9,18 +10,34 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ostrimref import kit, spice  # noqa: E402
+from startup_sweep import CORNERS, corner_header  # noqa: E402
 
-CORE = """* ostrimref core and start-up, operating point
+SUPPLIES = (2.5, 3.6, 5.5)
+
+# a lone unit of the core's resistor gives R, and with it ID
+UNIT_TEST_V = 12.5e-3
+R_UNITS = 8
+
+CORE = """* ostrimref core and start-up, started on a supply ramp
 {header}
 .include {root}/spice/ostrimref_core.spice
 .include {root}/spice/ostrimref_startup.spice
-vsupply vdd 0 {{vdd}}
+vsupply vdd 0 pwl(0 0 10u {{vdd}})
 xcore vdd 0 vcore vtap pgate ibias ostrimref_core
 xstartup vdd 0 pgate vcore ostrimref_startup
 xbias ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+vunit unit 0 {unit_v}
+xunit unit 0 0 sky130_fd_pr__res_high_po_0p69 l=30
 .control
-op
-print v(vcore) v(pgate) v(xcore.a)-v(xcore.b)
+* The DC equations also hold a solution with the kick on and the core at a low current,
+* which an operating point can land on, so the core is started as on a supply ramp.
+tran 20n 150u 0 20n
+let last = length(time) - 1
+let vcore_v = v(vcore)[last]
+let pgate_v = v(pgate)[last]
+let drop = v(xcore.a)[last] - v(xcore.b)[last]
+let unit_a = -i(vunit)[last]
+print vcore_v pgate_v drop unit_a
 .endc
 .end
 """
@@ -34,8 +51,9 @@ vpgate pgate 0 {pgate}
 xstartup vdd 0 pgate vcore ostrimref_startup
 .control
 op
-print -i(vsupply)
-print -i(vpgate)
+let rest_a = -i(vsupply)
+let leak_a = -i(vpgate)
+print rest_a leak_a v(xstartup.cut) v(xstartup.kg)
 .endc
 .end
 """
@@ -53,19 +71,35 @@ def values(log: str, names):
     return found
 
 
+def measure(corner: str, vdd: float) -> dict:
+    folder = ROOT / "build" / "startup_leg" / f"{corner}_{vdd:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
+    header = corner_header(corner, vdd)
+    log = spice.run(CORE.format(header=header, root=ROOT, unit_v=UNIT_TEST_V), folder, "core")
+    point = values(log, ["vcore_v", "pgate_v", "drop", "unit_a"])
+    log = spice.run(LEG.format(header=header, root=ROOT, vcore=point["vcore_v"],
+                               pgate=point["pgate_v"]), folder, "leg")
+    leg = values(log, ["rest_a", "leak_a", "v(xstartup.cut)", "v(xstartup.kg)"])
+    resistance = R_UNITS * UNIT_TEST_V / point["unit_a"]
+    current = point["drop"] / resistance
+    return {"vcore": point["vcore_v"], "id": current, "rest": leg["rest_a"],
+            "leak": leg["leak_a"], "cut": leg["v(xstartup.cut)"], "kg": leg["v(xstartup.kg)"]}
+
+
 def main() -> int:
-    for corner, vdd in (("tt", 3.6), ("slow_cold", None), ("fast_hot", None)):
-        folder = ROOT / "build" / "startup_leg" / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(kit.SPICEINIT)
-        header = kit.header(corner, vdd=vdd)
-        log = spice.run(CORE.format(header=header, root=ROOT), folder, "core")
-        point = values(log, ["v(vcore)", "v(pgate)", "v(xcore.a)-v(xcore.b)"])
-        log = spice.run(LEG.format(header=header, root=ROOT, vcore=point["v(vcore)"],
-                                   pgate=point["v(pgate)"]), folder, "leg")
-        leg = values(log, ["-i(vsupply)", "-i(vpgate)"])
-        print(f"{corner}: vcore {point['v(vcore)']:.4f} V, ID*R {point['v(xcore.a)-v(xcore.b)']:.4f} V, "
-              f"pull-up {leg['-i(vsupply)'] * 1e9:.1f} nA, kick leak {leg['-i(vpgate)'] * 1e12:.1f} pA")
+    print(f"{'corner':10} {'VDD':>4} {'VCORE (V)':>9} {'ID (uA)':>8} {'at rest (nA)':>12} "
+          f"{'kick leak (pA)':>14} {'leak/ID':>8}")
+    for corner in CORNERS:
+        for vdd in SUPPLIES:
+            point = measure(corner, vdd)
+            # the leg must sit in its running state: pull-up cut off, kick gate low
+            if point["cut"] < 0.9 * vdd or point["kg"] > 0.1:
+                raise spice.SpiceError(f"{corner} at {vdd:g} V: the leg is not at rest "
+                                       f"(cut {point['cut']:.3f} V, kg {point['kg']:.3f} V)")
+            print(f"{corner:10} {vdd:4.1f} {point['vcore']:9.4f} {point['id'] * 1e6:8.3f} "
+                  f"{point['rest'] * 1e9:12.2f} {point['leak'] * 1e12:14.1f} "
+                  f"{100 * point['leak'] / point['id']:7.4f}%")
     return 0
 
 

@@ -1,10 +1,12 @@
-* ostrimref_startup: current-limited kick, released on vcore
+* ostrimref_startup: current-limited kick, released on vcore, pull-up cut off once the core runs
 
 .subckt ostrimref_startup vdd vss pgate vcore
 
-* weak pull-up, six long PMOS in series
-* The gates sit on vcore, so the pull-up weakens as the core starts.
-xmpu_0 pu1 vcore vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; W/L 1/286 in all
+* weak pull-up behind a cut-off device
+* The chain's gates sit on vcore, so the pull-up weakens as the core starts. Once the
+* core runs, cut sits at VDD and the chain carries no current at any supply.
+xmcut pu0 cut vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; small gate, little coupling from VDD onto cut
+xmpu_0 pu1 vcore pu0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; W/L 1/286 in all
 xmpu_1 pu2 vcore pu1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpu_2 pu3 vcore pu2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpu_3 pu4 vcore pu3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -20,7 +22,31 @@ xmkick pgate kg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=2
 * sense
 xmsense kg vcore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; W/L 2 outruns the pull-up once vcore passes about 0.75 V
 
+* cut-off latch
+* A copy of the core current lifts cut, and a unit of the kick diode holds it down while
+* the pull-up runs. The kick's own current flows through M0 and reaches the copy too, so
+* the copy must stay far below the latch device until the sense has taken kg down.
+xmcopy cut pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; carries 1/29 of M0's current, a sixth of the latch's pull during the kick
+xmlatch_0 cut kg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; two units of the kick diode
+xmlatch_1 cut kg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xccut cut vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; holds cut near VSS on a fast ramp, yet the copy keeps it within about 0.5 V of a 3 V step in 1 us
+
+* re-arm
+* When vcore falls while the core still carries current, as when VCORE is pulled low,
+* a second copy lifts rearm and clears the latch before the core's current has gone.
+* This copy is the leg's only current at rest.
+xmarm_0 arm1 pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; six in series, 4 to 8 nA at rest
+xmarm_1 arm2 pgate arm1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmarm_2 arm3 pgate arm2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmarm_3 arm4 pgate arm3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmarm_4 arm5 pgate arm4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmarm_5 rearm pgate arm5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmarmsense rearm vcore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; lets rearm go once vcore falls below about 0.7 V
+xmreset cut rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small gate, so the copy charges rearm within the 1 us pull
+
 * wire loads, estimates until drawn
 cwire_kg kg vss 2f
+cwire_cut cut vss 2f
+cwire_rearm rearm vss 2f
 
 .ends ostrimref_startup
