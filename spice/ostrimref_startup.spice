@@ -23,10 +23,10 @@ xmkick pgate kg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=2
 xmsense kg vcore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; W/L 2 outruns the pull-up once vcore passes about 0.75 V
 
 * cut-off latch
-* A copy of the core current lifts cut, and a unit of the kick diode holds it down while
+* A copy of the core current lifts cut, and two units of the kick diode hold it down while
 * the pull-up runs. The kick's own current flows through M0 and reaches the copy too, so
-* the copy must stay far below the latch device until the sense has taken kg down.
-xmcopy cut pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; carries 1/29 of M0's current, a sixth of the latch's pull during the kick
+* the copy must stay well below the latch until the sense has taken kg down.
+xmcopy cut pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 1/21 to 1/37 of M0's current, a quarter of the latch's pull or less during the kick
 xmlatch_0 cut kg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; two units of the kick diode
 xmlatch_1 cut kg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xccut cut vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; holds cut near VSS on a fast ramp, yet the copy keeps it within about 0.5 V of a 3 V step in 1 us
@@ -41,7 +41,7 @@ xmarm_2 arm3 pgate arm2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as
 xmarm_3 arm4 pgate arm3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmarm_4 arm5 pgate arm4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmarm_5 rearm pgate arm5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmarmsense rearm vcore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; lets rearm go once vcore falls below about 0.7 V
+xmarmsense rearm vcore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; lets rearm go once vcore falls below 0.44 to 0.86 V, by corner
 xmreset cut rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small gate, so the copy charges rearm within the 1 us pull
 
 * wire loads, estimates until drawn
