@@ -44,10 +44,13 @@ PULL_EDGE = 0.1e-6
 PULL_WIDTH = 1e-6
 RECOVERY = 120e-6
 
-# supply dips from 3.6 V, from the operating point
+# supply dips from 3.6 V, once the part has started on a 10 us ramp and settled
+# At slow_cold and fs_cold the DC solution at 3.6 V holds the kick on with VCORE near 0.8 V,
+# an unstable equilibrium that the part leaves only after 15 to 60 us, so no dip starts
+# from an operating point.
 DIP_FROM_V = 3.6
 DIP_LEVELS = (1.0, 1.8)
-DIP_AT = WINDOW
+DIP_AT = STARTUP_LIMIT + WINDOW
 DIP_FALL = 1e-6
 DIP_LENGTH = 50e-6
 DIP_RISE = 10e-6
@@ -81,7 +84,7 @@ xpull xdut.vcore pull_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2
 {state}
 .control
 save v(vdd_pin) v(xdut.vcore) v(vref) v(xdut.xcore.a) v(xdut.xcore.b)
-tran {step:g} {stop:g} 0 {step:g}
+tran {step:g} {stop} 0 {step:g}
 set wr_singlescale
 wrdata {name}.txt v(vdd_pin) v(xdut.vcore) v(vref) v(xdut.xcore.a)-v(xdut.xcore.b)
 {keep}
@@ -151,6 +154,7 @@ class Result:
     trace: np.ndarray
     error: str
     cpu: float
+    jumps: tuple = ()   # (time, VCORE step, VREF step) where one piece hands over to the next
 
 
 @dataclass
@@ -194,8 +198,9 @@ def slow_ramp(duration: float, vdd: float) -> Case:
 def dip(level: float) -> Case:
     back = DIP_AT + DIP_FALL + DIP_LENGTH
     stop = back + STARTUP_LIMIT + WINDOW
-    source = (f"pwl(0 {DIP_FROM_V:g} {DIP_AT:g} {DIP_FROM_V:g} {DIP_AT + DIP_FALL:g} {level:g} "
-              f"{back:g} {level:g} {back + DIP_RISE:g} {DIP_FROM_V:g})")
+    source = (f"pwl(0 0 {FAST_RAMP:g} {DIP_FROM_V:g} {DIP_AT:g} {DIP_FROM_V:g} "
+              f"{DIP_AT + DIP_FALL:g} {level:g} {back:g} {level:g} {back + DIP_RISE:g} "
+              f"{DIP_FROM_V:g})")
     return Case(name=f"dip_{level:g}V", about=f"dip from {DIP_FROM_V:g} V to {level:g} V for "
                 f"{DIP_LENGTH * 1e6:g} us", vdd=DIP_FROM_V, source=source, pull="0", stop=stop,
                 phases=(Phase("before the dip", None, DIP_AT, None, None),
@@ -257,7 +262,7 @@ def deck(case: Case, corner: str, piece: Piece, name: str, state: Path = None,
                        header=corner_header(corner, case.vdd).rstrip("\n"),
                        netlist=kit.netlist().rstrip("\n"), benches=BENCHES, source=source,
                        pull=case.pull, state=f".include {state}" if state else "",
-                       stop=piece.stop - piece.start, name=name,
+                       stop=f"{piece.stop - piece.start:.12g}", name=name,
                        keep=f"wrnodev {name}.ic" if keep else "")
 
 
@@ -265,7 +270,7 @@ def simulate(run: Run) -> Result:
     """Run the pieces one after another, each from the last state of the one before."""
     folder = folder_of(run.corner, run.case)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    traces, state = [], folder / run.state if run.state else None
+    traces, jumps, state = [], [], folder / run.state if run.state else None
     try:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(kit.SPICEINIT)
@@ -276,21 +281,33 @@ def simulate(run: Run) -> Result:
                       folder, name)
             trace = np.array(spice.read_table(folder / f"{name}.txt", 5))
             trace[0] += piece.start
-            traces.append(trace if not traces else trace[:, trace[0] > piece.start])
+            if traces:
+                jumps.append(handover(traces[-1], trace))
+                trace = trace[:, trace[0] > traces[-1][0][-1]]
+            traces.append(trace)
             state = folder / f"{name}.ic"
         error = None
     except spice.SpiceError as failure:
         error = str(failure)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
-    return Result(np.concatenate(traces, axis=1) if traces and error is None else None, error, cpu)
+    return Result(np.concatenate(traces, axis=1) if traces and error is None else None, error, cpu,
+                  tuple(jumps))
 
 
-def fastest_rise(time, values, stop: float) -> float:
-    """Time of the steepest rise before stop."""
-    inside = time[1:] <= stop
-    slope = np.where(inside, np.diff(values) / np.diff(time), -np.inf)
-    return float(time[int(np.argmax(slope)) + 1])
+def handover(before, after):
+    """Time of a handover and how far VCORE and VREF step across it."""
+    return (float(after[0][0]), float(after[2][0] - before[2][-1]),
+            float(after[3][0] - before[3][-1]))
+
+
+def fastest_rise(time, values, stop: float, spacing: float = COARSE_STEP) -> float:
+    """Middle of the steepest rise before stop, over steps of the coarse run's spacing, so the
+    microvolts that a handover adds in one solver step do not count as a rise."""
+    grid = np.arange(time[0], min(stop, time[-1]) + spacing / 2, spacing)
+    slope = np.diff(np.interp(grid, time, values))
+    index = int(np.argmax(slope))
+    return float(0.5 * (grid[index] + grid[index + 1]))
 
 
 def events(trace, stop: float):
@@ -425,7 +442,7 @@ def main() -> int:
 
     elapsed = clock.monotonic() - started
     cpu = sum(result.cpu for result in results.values())
-    rows, misses, placed = [], [], []
+    rows, misses, placed, steps = [], [], [], []
     for corner in CORNERS:
         for case in CASES:
             finals = {}
@@ -443,8 +460,11 @@ def main() -> int:
                     misses.append(f"{where}: ngspice failed, {result.error}")
                     continue
                 trace = result.trace
+                steps += [(where, *jump) for jump in result.jumps]
                 if (corner, case.name, "head") in results:
-                    trace = joined(results[(corner, case.name, "head")].trace, trace)
+                    head = results[(corner, case.name, "head")].trace
+                    steps.append((where, *handover(head, trace)))
+                    trace = joined(head, trace)
                 if case.ramp:
                     fine = windows[(corner, case.name)]
                     placed.append(f"{corner}, {case.about}: " + ", ".join(
@@ -478,14 +498,20 @@ def main() -> int:
                     misses.append(f"{corner}, {case.about}, {phase.label}: halving the step moves "
                                   f"the final VREF by {moved * 1e3:+.3f} mV")
 
-    write(rows, misses, sorted(set(placed), key=placed.index), trim_range, revision, elapsed,
-          cpu, len(results))
+    for where, moment, vcore_step, vref_step in steps:
+        if max(abs(vcore_step), abs(vref_step)) > SETTLED_V:
+            misses.append(f"{where}: the handover at {moment * 1e6:.1f} us moves VCORE by "
+                          f"{vcore_step * 1e3:+.3f} mV and VREF by {vref_step * 1e3:+.3f} mV")
+    largest = max((max(abs(vcore_step), abs(vref_step)) for _, _, vcore_step, vref_step in steps),
+                  default=0.0)
+    write(rows, misses, sorted(set(placed), key=placed.index), largest, trim_range, revision,
+          elapsed, cpu, len(results))
     print(f"startup_sweep: {len(misses)} misses, {elapsed / 60:.1f} min, written to "
           f"{OUTPUT.relative_to(ROOT)}")
     return 0
 
 
-def write(rows, misses, placed, trim_range, revision, elapsed, cpu, count) -> None:
+def write(rows, misses, placed, largest, trim_range, revision, elapsed, cpu, count) -> None:
     low, high = trim_range
     lines = [
         f"Written by scripts/startup_sweep.py (make startup-sweep) from ngspice transients of the "
@@ -517,9 +543,9 @@ def write(rows, misses, placed, trim_range, revision, elapsed, cpu, count) -> No
         "",
         "The 10 us ramp settles for 200 us, then VCORE is pulled down, and the part must settle "
         "again within 90 us of the release and return to the operating point of the start-up. A "
-        "dip starts from the operating point at 3.6 V, falls in 1 us, stays low for 50 us and "
-        "rises back in 10 us, and must return to the operating point held before it. Both run "
-        "whole at each step.",
+        "dip starts once the part has settled for 200 us after a 10 us ramp to 3.6 V, falls in "
+        "1 us, stays low for 50 us and rises back in 10 us, and must return to the operating "
+        "point held before it. Both run whole at each step.",
         "",
         f"A slow ramp (1 ms and 10 ms) runs first at a {COARSE_STEP * 1e6:g} us maximum step to "
         "find where VCORE and VREF rise fastest, the core's start and the release of the "
@@ -527,9 +553,11 @@ def write(rows, misses, placed, trim_range, revision, elapsed, cpu, count) -> No
         f"{FINE_SPAN * 1e6:g} us after each of those points, merged where they overlap, and from "
         "the end of the ramp to 50 us after it. Between the fine windows it runs at the coarse "
         "step, and each piece starts from the last state of the one before (every node voltage, "
-        "written by ngspice's wrnodev and read back as .ic). A run whose fastest rise of VCORE or "
-        "VREF falls outside its fine windows is a miss. A slow ramp must bring VREF within 1% of "
-        "its final value by the start of the settled window, 20 us after the end of the ramp.",
+        "written by ngspice's wrnodev and read back as .ic). A handover moves VCORE and VREF by "
+        f"at most {largest * 1e6:.1f} uV here, and one of more than {SETTLED_V * 1e3:g} mV would be "
+        "a miss. A run whose fastest rise of VCORE or VREF, over steps of the coarse spacing, "
+        "falls outside its fine windows is a miss. A slow ramp must bring VREF within 1% of its "
+        "final value by the start of the settled window, 20 us after the end of the ramp.",
         "",
         "Results",
         "-------",

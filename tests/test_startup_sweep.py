@@ -56,7 +56,14 @@ def test_joined_trace_drops_the_repeated_sample():
 def test_fastest_rise_ignores_what_follows_the_stop():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     values = np.array([0.0, 0.1, 0.9, 1.0, 5.0])
-    assert sweep.fastest_rise(time, values, 3.0) == 2.0
+    assert sweep.fastest_rise(time, values, 3.0, spacing=1.0) == 1.5
+
+
+def test_fastest_rise_skips_a_handover_step():
+    # a 5 uV step within 1 ps, then a real rise of 0.1 V/us
+    time = np.array([0.0, 1e-6, 1e-6 + 1e-12, 2e-6, 3e-6, 4e-6])
+    values = np.array([0.0, 0.0, 5e-6, 5e-6, 0.1, 0.1])
+    assert 2e-6 <= sweep.fastest_rise(time, values, 4e-6, spacing=0.2e-6) <= 3e-6
 
 
 def test_every_corner_of_the_sweep_is_defined():
