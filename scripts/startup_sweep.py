@@ -114,7 +114,7 @@ def corner_header(name: str, vdd: float) -> str:
 @dataclass(frozen=True)
 class Phase:
     label: str
-    event: float      # what the start-up time counts from, None for a part started at its operating point
+    event: float      # what the start-up time counts from, None where none is taken
     stop: float       # end of the settled window
     limit: float      # latest start-up time
     reference: str    # the phase whose operating point this one must return to

@@ -34,14 +34,17 @@ xccut cut vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; holds cut near VSS on a fast
 * re-arm
 * When vcore falls while the core still carries current, as when VCORE is pulled low,
 * a second copy lifts rearm and clears the latch before the core's current has gone.
-* This copy is the leg's only current at rest.
+* The sense device is kept weak so that the copy also wins at the core's low-current DC
+* solutions (VCORE near 0.6 V, ID near 25 nA). With a 1/4 device the trimmed benches'
+* operating points settled there with the pull-up cut off. This copy is the leg's only
+* current at rest.
 xmarm_0 arm1 pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; six in series, 4 to 8 nA at rest
 xmarm_1 arm2 pgate arm1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmarm_2 arm3 pgate arm2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmarm_3 arm4 pgate arm3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmarm_4 arm5 pgate arm4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmarm_5 rearm pgate arm5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmarmsense rearm vcore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; lets rearm go once vcore falls below 0.44 to 0.86 V, by corner
+xmarmsense rearm vcore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; lets rearm go once vcore falls below 0.60 to 0.97 V, by corner
 xmreset cut rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small gate, so the copy charges rearm within the 1 us pull
 
 * wire loads, estimates until drawn
