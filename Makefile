@@ -7,7 +7,8 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
 .PHONY: typical test unit signoff layout layout-plots netlists fit operating-point \
-	ladder-switches plots crossings mismatch startup-sweep tempco-split psrr-sweep
+	ladder-switches plots crossings mismatch startup-sweep tempco-split psrr-sweep \
+	hold-margin
 
 # the whole macro at the typical corner
 typical: layout model
@@ -81,6 +82,12 @@ startup-sweep:
 
 tempco-split:
 	$(PYTHON) scripts/tempco_split.py
+
+# the output hold over 200 mismatch samples at fs_cold 5.5 V and ss cold 2.5 V, or
+# HOLD_SAMPLES a point
+HOLD_SAMPLES ?= 200
+hold-margin:
+	$(PYTHON) scripts/hold_margin.py $(HOLD_SAMPLES)
 
 # trim
 .PHONY: trim-yield
