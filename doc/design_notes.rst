@@ -308,6 +308,14 @@ Start-up leg with no standing current
 Open observations
 -----------------
 
+The start-up at tt is not monotonic. In doc/startup.png (``make plots``, schematic, commit
+5868c33) VREF rises to about 0.45 V for about 3 µs, 8 to 26 µs after the 10 µs ramp ends,
+falls back to 0 V, and rises to its final value about 10 µs later. VCORE swings up to 1.28 V
+during the ramp to 5.5 V. Both stay
+below the final value and within the start-up time, so no row reads them. The likely cause
+is a first release of the hold while the core's current is still rising, followed by the
+lockout asserting again, but the hold's nodes were not probed through that window.
+
 The tempco at fast_hot is set by the resistor corner, not by the MOS corner or the supply.
 The tempco bench after trim, on the extracted core and ladder, gives 49.0 ppm/°C at
 fast_hot and 3.6 V, 50.2 at fast_hot and 5.5 V (the corner's own supply), and 16.9 at tt

@@ -322,8 +322,12 @@ row below runs there and at the three locked corners in signoff/ostrimref.toml.
      - No planted fault aims at the hold's ratio, and one fault reaches its row only
        through the 20-minute model bench.
      - minor
-     - HOLD_SINK_FIX
-     - HOLD_SINK_COVER
+     - Two faults aim at the hold's ratio in signoff/ostrimref_skew.toml. The sink units
+       drawn 2 µm wide in place of 20 µm (tests/faults/hold_sink_narrow.patch) never let go
+       at fs_cold 5.5 V, and the start-up row catches it. The sink drawn as one unit
+       (tests/faults/hold_sink_one_unit.patch) still outruns the keeper 1.7 times and no row
+       catches it; it stands on signoff/pending as a listed miss.
+     - faults check of signoff/ostrimref_skew.toml (spec:startup).
 
 Review of the plan for the output stage and the whole macro drawn
 -----------------------------------------------------------------

@@ -73,7 +73,7 @@ fast_hot 125 °C and 5.5 V).
 | Gain margin, worse of codes 0 and 63 (dB) | | 14.7 | 16.0 | 13.5 | loop |
 | Loop unity-gain frequency, code 63 (MHz) | | 0.12 | 0.08 | 0.17 | loop |
 | Trim spare, worst of 16 mismatch samples (%) | 1 | 6.87 | 6.42 | 6.41 | trimrange |
-| Model against transistors, -40 to 125 °C (mV) | 1.5 | MODEL_TT | MODEL_SC | MODEL_FH | model |
+| Model against transistors, -40 to 125 °C (mV) | 1.5 | 0.49 | 0.57 | 0.54 | model |
 
 Every binding row and both locked stretch rows are met at every corner. The project's own
 stretch row on supply current, 10 µA at tt, reads 10.33 µA and stands on signoff/pending.
@@ -103,33 +103,44 @@ commit it ran at:
 
 | Record | Target | What it holds |
 |---|---|---|
-| doc/crossings.txt | `make crossings` | trim range, loop, start-up and line at process, passive, temperature and supply crossings, with 16 mismatch samples of the trim spare at sf and fs; the script now also runs sf and fs at -40 and 125 °C with 2.5 and 5.5 V, but the committed record holds the nine crossings of its first run |
+| doc/hold_margin.txt | `make hold-margin` | the output hold over 100 fixed-seed mismatch samples each at fs_cold 5.5 V and slow_cold 2.5 V: release after a 10 µs ramp, assertion on a slow dip, both trip points and the bias units' margin over the keeper (`make hold-margin HOLD_SAMPLES=100`; the default is 200) |
+| doc/crossings.txt | `make crossings` | trim range, loop, start-up and line at process, passive, temperature and supply crossings, with sf and fs at -40 and 125 °C with 2.5 and 5.5 V, and 16 mismatch samples of the trim spare at sf and fs |
 | doc/mismatch.txt | `make mismatch` | 200 fixed-seed samples at tt: untrimmed VREF, trim range and spare, with mean, sigma and worst |
-| doc/startup_sweep.txt | `make startup-sweep` | start-up on 10 µs, 1 ms and 10 ms ramps, after dips to 1.0 and 1.8 V and after VCORE is pulled low, at tt, slow_cold and fast_hot, each at a 10 ns and a 5 ns maximum step |
-| doc/tempco_split.txt | `make tempco-split` | untrimmed tempco with the MOS and resistor corners taken apart, at 3.6 and 5.5 V |
+| doc/startup_sweep.txt | `make startup-sweep` | start-up on 10 µs, 1 ms and 10 ms ramps, after dips to 1.0 and 1.8 V and after VCORE is pulled low, at the five corners, the slow ramps handed over by .ic across the start |
+| doc/tempco_split.txt | `make tempco-split` | untrimmed tempco with the MOS and resistor corners taken apart, at 3.6 and 5.5 V, on the previous amplifier (not re-run) |
 | doc/psrr_sweep.txt | `make psrr-sweep` | PSRR after trim from 10 Hz to 10 MHz at tt |
 | doc/operating_point.txt | `make operating-point` | VCORE, VTAP, ID, VREF and supply current at each corner, and the substrate current of every MOS above 2 V at 5.5 V |
+| doc/noise.txt | `make noise` | output noise estimate at tt and its sources |
 | doc/core_fit.txt | `make fit` | least-squares fit of the core at tt |
 | doc/ladder_switches.txt | `make ladder-switches` | switch on-resistance and leakage |
 | doc/trim_yield.txt | `make trim-yield` | 10,000 model dies trimmed by the production procedure, each with its own ladder mismatch and switch resistance, against the ±0.4% accuracy row |
 
-None of the four sweeps holds a miss, and all 10,000 model dies of the trim yield land within ±0.4% (worst +0.243%, sf with high res). The worst trim spare of the crossings is 2.59% (sf
-with high res, seed 3) and of the 200 samples 6.66%, with the untrimmed VREF spread at
-0.49% (one sigma). The longest start-up of the sweep is 42.5 µs, and the largest overshoot
-2.1%, when the supply returns from a dip to 1.8 V at slow_cold.
+The hold-margin record holds no miss: every sample released, asserted in the dip and let
+go again, with trip points of 2.07 to 2.23 V falling and 2.21 to 2.35 V rising and the four
+bias units at least 6.3 times the keeper (fs_cold). The crossings hold two misses, both the
+line bench at sf, -40 °C, where the core starts in about 100 µs and the started part still
+moves 0.67 mV in the bench's late window; their worst trim spare is 2.70% (sf with high
+resistors, seed 3). The start-up sweep holds 32 misses in 160 phases. On 10 ms ramps VREF
+peaks 16.3% to 16.5% over final at fs_cold and 9.9% at slow_cold, because the hold lets go
+near 2.2 V while the core still runs at a few percent of its current and the core then jumps
+to full current at 2.31 to 2.35 V. The other misses are slow tails after VCORE is pulled low
+and at the end of the 1 ms ramp to 2.5 V at slow_cold. The 10 µs and 1 ms ramps and the dips
+do not overshoot, and the longest start-up is 100.8 µs. All 200 samples of the mismatch
+record start, with the untrimmed VREF spread at 0.59% (one sigma) and the worst spare 6.18%.
+signoff/pending lists these misses.
 
-Plots, each made on the schematic by the script named in its title:
-doc/vref_temperature.png (trimmed VREF against temperature at tt, slow_cold and fast_hot),
-doc/startup.png (start-up from 10 µs ramps to 2.5, 3.6 and 5.5 V at tt), doc/loop_gain.png
-(loop gain and phase at codes 0 and 63 at tt), doc/psrr.png (PSRR after trim from 10 Hz
-to 10 MHz at tt) and doc/supply_event.png (VREF through a 1 V supply step from 3.5 V and back
-at tt).
+Plots, each made on the schematic by the script named in its title at commit 5868c33 or
+72c167d: doc/vref_temperature.png (trimmed VREF against temperature at tt, slow_cold and
+fast_hot), doc/startup.png (start-up from 10 µs ramps to 2.5, 3.6 and 5.5 V at tt),
+doc/loop_gain.png (loop gain and phase at codes 0 and 63 at tt), doc/psrr.png (PSRR after
+trim from 10 Hz to 10 MHz at tt) and doc/supply_event.png (VREF through a 1 V supply step
+from 3.5 V and back at tt).
 
 doc/datasheet.md gathers the figures after trim, every curve (with VREF against supply and
 the trim transfer) and the output noise estimate of doc/noise.txt.
 
 doc/design_review.rst holds the project's table of the review findings (DR1 to DR9, RV1 to
-RV7, RP1 to RP5) with the run that covers each, and doc/design_notes.rst the design failures
+RV13, RP1 to RP5, RQ1 to RQ5) with the run that covers each, and doc/design_notes.rst the design failures
 met along the way.
 
 ## Pins

@@ -51,10 +51,10 @@ these runs:
 |---|---|---|---|
 | A | `signoff sim -j 5 signoff/ostrimref.toml accuracy tempco line psrr current startup loop supply_events brownout trimrange model` | fe36e2e | extracted core and ladder, schematic amplifier and start-up leg |
 | A2 | `signoff sim -j 3 signoff/ostrimref_skew.toml startup supply_events brownout current loop` | fe36e2e | as run A, at fs_cold and sf_hot |
-| C | `make datasheet-plots` | RUN_C_COMMIT | schematic |
-| D | `make noise` | RUN_D_COMMIT | schematic |
+| C | `make datasheet-plots` | 72c167d | schematic |
+| D | `make noise` | 6cac83f | schematic |
 | E | `signoff sim -j 3 signoff/ostrimref.toml model` | 9e74654 | as run A for the transistors, and the Verilog-A model fitted from the same blocks |
-| H | `make hold-margin` | RUN_H_COMMIT | schematic amplifier, extracted core and ladder |
+| H | `make hold-margin HOLD_SAMPLES=100` | fe36e2e | schematic, 100 mismatch samples a corner |
 
 Run A's model bench failed, because its operating points still used nodesets and landed on
 the held state; commit 9e74654 changed only how the benches take their operating points, and
@@ -75,7 +75,7 @@ run E is the model bench after it.
 | Phase margin (°) | 10 pF, worse of codes 0 and 63 | at least 55 | 80.2 | 70.2 | 82.7 | A |
 | Gain margin (dB) | 10 pF, worse of codes 0 and 63 | | 14.7 | 16.0 | 13.5 | A |
 | Loop unity-gain frequency (MHz) | 10 pF, code 63 | | 0.12 | 0.08 | 0.17 | A |
-| Model against transistors (mV) | -40 to 125 °C, codes trimmed, 0 and 63 | at most 1.5 | MODEL_TT | MODEL_SC | MODEL_FH | E |
+| Model against transistors (mV) | -40 to 125 °C, codes trimmed, 0 and 63 | at most 1.5 | 0.49 | 0.57 | 0.54 | E |
 
 Every binding row and both locked stretch rows are met at every corner. The 10 µA stretch row
 on supply current at tt reads 10.33 µA and is not met. At fast_hot the macro draws 15.61 µA
@@ -85,9 +85,9 @@ The schematic records beyond the three corners give:
 
 | Figure | Value | Record |
 |---|---|---|
-| Trim spare at nine process, resistor, temperature and supply crossings, with 16 samples at sf and fs | worst 2.59% (sf, high resistors, seed 3) | doc/crossings.txt, `make crossings`, spice/ at bdf5d8a |
-| Untrimmed VREF over 200 mismatch samples at tt | sigma 0.485%, worst spare 6.66% | doc/mismatch.txt, `make mismatch`, spice/ at 6ed25fd |
-| Start-up on 10 µs, 1 ms and 10 ms ramps, after supply dips and after VCORE is pulled low | longest 42.5 µs, largest overshoot 2.1% (slow_cold, after a dip to 1.8 V) | doc/startup_sweep.txt, `make startup-sweep`, spice/ at 6ed25fd |
+| Trim spare at process, resistor, temperature and supply crossings, with 16 samples at sf and fs | worst 2.70% (sf, high resistors, seed 3); two misses, the line bench at sf, -40 °C, where the core starts in about 100 µs | doc/crossings.txt, `make crossings`, spice/ at 97e5f00 |
+| Untrimmed VREF over 200 mismatch samples at tt | sigma 0.592%, worst spare 6.18% (seed 54) | doc/mismatch.txt, `make mismatch`, spice/ at 71a3a2e |
+| Start-up on 10 µs, 1 ms and 10 ms ramps, after supply dips and after VCORE is pulled low, at five corners | longest 100.8 µs; 32 misses in 160 phases, among them a peak of 16.5% over final on 10 ms ramps at fs_cold and 9.9% at slow_cold | doc/startup_sweep.txt, `make startup-sweep`, spice/ at 97e5f00 |
 
 ## Behavioural model
 
@@ -127,16 +127,16 @@ fitted are printed in each corner's command.log under build/sim_model_CORNER.
 
 | Figure at tt, 27 °C, 3.6 V, code 42 | Value | Run |
 |---|---|---|
-| Spot density at 1 kHz | 535 nV/√Hz | D |
-| 0.1 Hz to 10 Hz | 17.2 µV rms | D |
-| 10 Hz to 100 kHz | 110 µV rms | D |
+| Spot density at 1 kHz | 617 nV/√Hz | D |
+| 0.1 Hz to 10 Hz | 21.4 µV rms | D |
+| 10 Hz to 100 kHz | 88.3 µV rms | D |
 
 These are estimates from a .noise run of the whole macro on the schematic. The run sits at
 code 0, where no trim switch is on, because the kit gives a fully-on nfet_g5v0d10v5 negative
 thermal noise and .noise would then read low (RP5 in the design review). The result is scaled
-by G(42)/G(0) = 1.087 to the trimmed code. The core makes 86% of the output noise power (its
-MOS 48%, its resistors 38%), the amplifier 12% and the ladder 2%. The kit's res_high_po has
-no 1/f noise, so the low band holds the MOS 1/f noise and the resistors' thermal noise only.
+by G(42)/G(0) = 1.087 to the trimmed code. The amplifier's MOS make 52% of the output noise
+power, the core's MOS 28% and the core's resistors 17%. The kit's res_high_po has no 1/f
+noise, so the low band holds the MOS 1/f noise and the resistors' thermal noise only.
 doc/noise.txt holds the run's checks and the spectrum.
 
 ![Output noise](output_noise.png)
@@ -187,7 +187,29 @@ is PTAT and the ladder's current is set by the resistor corner.
 
 ### Output hold
 
-HOLD_SECTION
+Below its trip point a supply lockout holds VREF at VSS. It asserts whatever the core does,
+needs no bias to do so, and lets go once four whole bias units of the core's current outrun
+a keeper of 24 long PMOS in series. Run H gives, over 100 mismatch samples at each point:
+
+| Figure | fs_cold, 5.5 V | slow_cold, 2.5 V |
+|---|---|---|
+| Falling trip point, mean and range (V) | 2.098, 2.072 to 2.146 | 2.177, 2.151 to 2.228 |
+| Rising trip point, mean and range (V) | 2.235, 2.209 to 2.267 | 2.316, 2.291 to 2.351 |
+| Hysteresis, mean (V) | 0.137 | 0.139 |
+| Bias units over the keeper, mean and lowest | 6.72, 6.31 | 47.6, 44.8 |
+
+Every sample released after a 10 µs ramp, asserted again in a slow dip below its trip point
+and let go once the supply returned. The trip points are read on a sweep of 2.5 mV/µs and
+include the lockout's delay. Once released at 5.5 V, the lockout and the hold draw 19 nA
+(fs_cold) to 72 nA (fast_hot) against their budget of 0.3 µA, almost all of it in the supply
+sense and its three comparator copies (an operating-point probe of the schematic at code 63
+at the five corners, whose deck was not kept).
+
+On slow supply ramps the hold can let go before the core reaches its full current. On 10 ms
+ramps at fs_cold and slow_cold, VREF then peaks 16.5% and 9.9% over final as the core jumps
+to full current near 2.3 V (doc/startup_sweep.txt). Ramps of 1 ms and faster do not
+overshoot. Until this is reworked, a supply that ramps more slowly than about 1 V/ms through
+2.2 to 2.4 V should keep VREF's users waiting until VDD has passed 2.5 V.
 
 ## Curves
 
@@ -195,39 +217,48 @@ All curves come from run C on the schematic. The title of each plot names the sc
 draws it.
 
 VREF after trim against temperature at the three corners, each at its own supply. The box
-tempco is 16.5 ppm/°C at tt, 14.2 at slow_cold and 50.9 at fast_hot. At fast_hot the low
+tempco is 19.5 ppm/°C at tt, 6.7 at slow_cold and 54.4 at fast_hot. At fast_hot the low
 resistor card moves the zero-tempco point, and a single-temperature trim cannot remove that
 slope (design notes, Open observations).
 
 ![VREF against temperature](vref_temperature.png)
 
 VREF after trim against supply at the three corners, each at its own temperature. The line
-regulation is 0.42, 0.46 and 0.52 mV/V, and the curves steepen above 5 V.
+regulation is 0.19, 0.30 and 0.10 mV/V.
 
 ![VREF against supply](vref_supply.png)
 
 The trim transfer at tt, 27 °C and 3.6 V. The dots are the transistors at every code, and
-the line is the law scaled from one measurement at code 41 (1.19801 V). The range runs from
-1.10541 V at code 0 to 1.29782 V at code 63. The transistors stay within 0.05 mV (0.0044%) of
+the line is the law scaled from one measurement at code 41 (1.19693 V). The range runs from
+1.10443 V at code 0 to 1.29659 V at code 63. The transistors stay within 0.09 mV (0.007%) of
 the law at every code, and the largest step is 0.458%, from code 62 to 63.
 
 ![Trim transfer](trim_transfer.png)
 
-PSRR against frequency at tt after trim (code 42), with a 10 pF load. It is 75 dB at low
-frequency and 48.2 dB at 10 kHz, and it falls to its lowest, 12.9 dB, near 1.3 MHz, beyond
-the loop's unity gain.
+PSRR against frequency at tt after trim (code 42), with a 10 pF load. It is 83.7 dB at
+10 Hz and 55.6 dB at 10 kHz, and it falls to its lowest, 33.0 dB, near 0.8 MHz.
 
 ![PSRR against frequency](psrr.png)
 
-Start-up from 10 µs supply ramps at tt, at the untrimmed code 41. VREF settles without
-overshoot at 2.5, 3.6 and 5.5 V.
+Start-up from 10 µs supply ramps at tt, at the untrimmed code 41. VREF settles within 1% at
+76.1, 64.2 and 59.1 µs at 2.5, 3.6 and 5.5 V, without overshoot. The start is not monotonic:
+about 8 to 26 µs after the ramp VREF rises to about 0.45 V for 3 µs and falls back to 0 V
+before it rises to its final value, and VCORE swings up to 1.28 V during the ramp to 5.5 V.
+Both happen below the final value and within the start-up time (design notes, Open
+observations).
 
 ![Start-up](startup.png)
 
-Loop gain at tt with a 10 pF load, from a Tian probe at fb. Code 0 gives 0.55 MHz and 67.7°
-of phase margin, code 63 gives 0.48 MHz and 78.5°.
+Loop gain at tt with a 10 pF load, from a Tian probe at fb. Code 0 gives 148 kHz, 84.0° of
+phase margin and 14.5 dB of gain margin, code 63 gives 118 kHz, 80.6° and 18.2 dB.
 
 ![Loop gain](loop_gain.png)
+
+VREF through a 1 V supply step from 3.5 to 4.5 V in 1 µs and back, at tt. The rise lifts VREF
+by 7.5 mV (0.62%) and the fall pulls it down by 9.2 mV (0.77%), and 50 µs later it lies
+within 0.003% of its settled value.
+
+![Supply event](supply_event.png)
 
 ## Layout
 
