@@ -305,8 +305,31 @@ Start-up leg with no standing current
    state, and the slow ramps and dips of doc/startup_sweep.txt show whether a supply
    sequence reaches it.
 
+Planted faults on the new stage
+   The three faults written for the old amplifier no longer applied and were drawn again.
+   With Rz gone and Cc straight from x to out, the phase margin falls to 56.6° (fs_cold) to
+   68.8° (sf_hot), still above 55°, because the unity gain now sits at 79 to 203 kHz, far
+   below the mirror poles; the start-up peak at fs_cold rises to 4.6% and the brown-out peak
+   to 4.1%, both under 5%. Without the switch that sources into x while held, every start-up
+   and brown-out row still passes. The hold's sink drawn as one unit still carries about 1.7
+   times the keeper's current at fs_cold 5.5 V. All three stay in the configurations as
+   listed misses. The sink units drawn 2 µm wide in place of 20 µm, a dropped zero, leave
+   the hold asserted at fs_cold 5.5 V, and the start-up row catches that (loop, start-up,
+   supply-event and brown-out benches on patched copies, landed netlists otherwise).
+
 Open observations
 -----------------
+
+On 10 ms supply ramps VREF overshoots: 16.3% to 16.5% over final at fs_cold and 9.9% at
+slow_cold (doc/startup_sweep.txt, ``make startup-sweep``, schematic, spice/ at 97e5f00). The
+sweep's coarse survey shows the hold letting go near 2.2 V while the core still runs in a
+low-current state (VCORE 0.82 V, 3.7 mV across R against 68 mV when running, VREF 0.41 to
+0.49 V). The core jumps to full current at 2.31 to 2.35 V, and VREF overshoots as it
+follows. The lockout's release asks only that four bias units outrun the keeper, which a
+few percent of the core's current does. Raising the rising trip point past 2.35 V leaves too
+little room below 2.5 V at slow_cold, where it already reaches 2.35 V with mismatch. A
+release condition on the core's full current is not built yet, and the miss stands on
+signoff/pending.
 
 The start-up at tt is not monotonic. In doc/startup.png (``make plots``, schematic, commit
 5868c33) VREF rises to about 0.45 V for about 3 µs, 8 to 26 µs after the 10 µs ramp ends,

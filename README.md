@@ -41,15 +41,16 @@ two leaves are not drawn yet:
 
 - Locked corners: `signoff sim -j 5 signoff/ostrimref.toml accuracy tempco line psrr current
   startup loop supply_events brownout trimrange model`. Its model bench failed on an operating
-  point that landed on the held state, so the model row comes from `signoff sim -j 3
-  signoff/ostrimref.toml model` at commit 9e74654, which changed only how the benches take
-  their operating points.
+  point that landed on the held state, so the model row comes from `signoff sim -j 4
+  signoff/ostrimref.toml tempco line psrr loop trimrange model` at commit fdf2b39. The
+  commits between changed only how the benches take their operating points, and the other
+  figures of that run agree with the first to the digits of the table.
 - Skew corners: `signoff sim -j 3 signoff/ostrimref_skew.toml startup supply_events brownout
   current loop`.
 
 The previous design's table also had a column with every leaf simulated from its schematic.
 That run was not repeated for this design. The sign-off run of `make test` (.ci/run) writes
-the same extracted figures to build/signoff/ostrimref/spec/values.csv.
+its extracted figures to build/signoff/ostrimref/spec/values.csv.
 
 The benches that report a row after trim first trim the part at 27 °C and 3.6 V with the
 code pick of ostrimref/trim.py. The accuracy and trim-range rows are taken at 27 °C and
@@ -224,13 +225,16 @@ SIGNOFF PASS:
 | Block row | VCORE at 27 °C and 3.6 V in 1.033 to 1.188 V: 1.1051 V at tt, 1.1117 V at slow_cold, 1.1001 V at fast_hot | G against the law at codes 0 and 63 within ±0.1%: +0.0006% at tt, +0.0023% at slow_cold, −0.011% at fast_hot |
 | Planted fault | | a missing via on the tap-3 bus (tests/faults/ladder_missing_via.patch), caught by LVS |
 
-The whole macro's configuration carries three planted faults in leaves that stay
-schematic. Two are in the amplifier: Cc returned to x past Rz (tests/faults/cc_without_rz.patch),
-caught by the phase margin row, and the removal of the hold's switch on hi
-(tests/faults/hold_switch_removed.patch), which no row catches and which stands as a listed
-miss on signoff/pending. The third is in the start-up leg, which no block fit of the model
-includes: the kick mirror drawn at the shortest length, whose kick device leaks from pgate at
-125 °C (tests/faults/kick_short_length.patch), caught by model_agreement at fast_hot.
+The whole macro's configurations carry five planted faults in leaves that stay schematic.
+In the start-up leg, which no block fit of the model includes, the kick mirror drawn at the
+shortest length leaks from pgate at 125 °C (tests/faults/kick_short_length.patch) and is
+caught by model_agreement at fast_hot. In the amplifier's hold, the sink units drawn 2 µm
+wide in place of 20 µm (tests/faults/hold_sink_narrow.patch) never let go at fs_cold 5.5 V and
+are caught by the start-up row of signoff/ostrimref_skew.toml. Three stand as listed misses
+on signoff/pending, because no row catches them on this output stage: Cc returned to x past
+Rz (tests/faults/cc_without_rz.patch, phase margin still 56.6° or more), the removal of the
+switch that lifts x while held (tests/faults/hold_switch_removed.patch), and the hold's sink
+drawn as one unit (tests/faults/hold_sink_one_unit.patch).
 
 ## Use
 
@@ -250,9 +254,10 @@ Other targets: `make model` compiles the Verilog-A model, `make netlists` rewrit
 `make plots` the four plots, `make psrr-sweep` the PSRR table and its plot,
 `make datasheet-plots` every curve of the datasheet, `make noise` the noise record, `make layout`
 the drawn leaves and `make layout-plots` their pictures, with $PYTHON_EXE as a Python that
-has the klayout module. The records too long for CI are `make crossings` (about 10 min on two
-ngspice processes), `make mismatch` (about 5 min), `make startup-sweep` (about 15 min) and
-`make tempco-split`.
+has the klayout module. The records too long for CI are `make crossings` (about 18 min on two
+ngspice processes), `make mismatch` (about 11 min), `make startup-sweep` (about 54 min),
+`make hold-margin` (about 36 min at 100 samples a corner, twice that at the default 200)
+and `make tempco-split`.
 
 ## Tools
 

@@ -53,12 +53,14 @@ these runs:
 | A2 | `signoff sim -j 3 signoff/ostrimref_skew.toml startup supply_events brownout current loop` | fe36e2e | as run A, at fs_cold and sf_hot |
 | C | `make datasheet-plots` | 72c167d | schematic |
 | D | `make noise` | 6cac83f | schematic |
-| E | `signoff sim -j 3 signoff/ostrimref.toml model` | 9e74654 | as run A for the transistors, and the Verilog-A model fitted from the same blocks |
+| E | `signoff sim -j 4 signoff/ostrimref.toml tempco line psrr loop trimrange model` | fdf2b39 | as run A for the transistors, and the Verilog-A model fitted from the same blocks |
 | H | `make hold-margin HOLD_SAMPLES=100` | fe36e2e | schematic, 100 mismatch samples a corner |
 
 Run A's model bench failed, because its operating points still used nodesets and landed on
-the held state; commit 9e74654 changed only how the benches take their operating points, and
-run E is the model bench after it.
+the held state. Commits 9e74654 to fdf2b39 changed only how the benches take their operating
+points, and run E repeated every bench that rests on one. Its tempco, line, PSRR, loop and
+trim-range figures agree with run A's to the digits of the tables, and the model row comes
+from it.
 
 | Parameter | Condition | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
@@ -111,17 +113,18 @@ code and at codes 0 and 63, from −40 to 125 °C, at the corner's supply and at
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Largest difference, model minus transistors (mV), limit 1.5 | 0.46 | 0.55 | 0.49 |
-| at the corner's supply / at 3.6 V (mV) | 0.46 / 0.46 | 0.55 / 0.40 | 0.44 / 0.49 |
-| Trim code of the transistors / of the model's own pick | 42 / 42 | 39 / 39 | 43 / 43 |
-| Model's tempco after its own trim (ppm/°C) | 16.6 | 13.1 | 53.0 |
-| Model's PSRR at 10 kHz (dB) | 49.8 | 44.2 | 51.4 |
+| Largest difference, model minus transistors (mV), limit 1.5 | 0.49 | 0.57 | 0.54 |
+| at the corner's supply / at 3.6 V (mV) | 0.49 / 0.49 | 0.57 / 0.43 | 0.49 / 0.54 |
+| Trim code of the transistors / of the model's own pick | 42 / 42 | 40 / 40 | 44 / 44 |
+| Model's tempco after its own trim (ppm/°C) | 20.3 | 7.3 | 55.1 |
+| Model's PSRR at 10 kHz (dB) | 54.2 | 60.5 | 67.6 |
 | VCORE fit, rms residual (mV) | 0.19 | 0.19 | 0.19 |
 
-The model's PSRR at 10 kHz reads 2.4 to 4.6 dB above the transistors' (46.6, 41.8 and
-46.8 dB in run A), so it is optimistic on supply ripple: use the transistor figures of the
+The model's PSRR at 10 kHz reads 1.5 to 14.4 dB above the transistors' (52.7, 46.0 and
+55.8 dB in run A), so it is optimistic on supply ripple: use the transistor figures of the
 table above for a ripple budget. The model is fitted per corner; the coefficients that run E
-fitted are printed in each corner's command.log under build/sim_model_CORNER.
+fitted are printed in each corner's command.log under
+build/signoff/ostrimref.sim.tempco+line+psrr+loop+trimrange+model/spec/model/CORNER.
 
 ## Output noise
 
@@ -314,14 +317,14 @@ signoff/pending holds what is not met:
 
 | Item | State |
 |---|---|
-| Planted fault hold_switch_removed | not caught, because without the switch that lifts hi during the hold the part still starts on 10 µs and 1 ms ramps at every corner, as Cg pulls nd down on the ramp and starts the cascodes. It stays in the configuration as a listed miss. |
-| Start-up at fs_cold | the output hold never lets go at fs, -40 °C, and VREF stays at 0 V |
-| Supply steps and swing | up to 46% on a 1 V step in 1 µs and 37% on a 3 V swing in 10 µs |
-| Brown-out peak | 19% to 27% over final after a dip to 1.5 or 2.0 V |
-| Supply current at fast_hot | 16.1 to 17.3 µA against 16 µA |
-| Parts not built | the supply lockout hold, an output stage for supply steps, a start-up leg with no standing current, the hold-margin record and its planted fault, and the core's metal ground return |
+| Planted faults cc_without_rz, hold_switch_removed and hold_sink_one_unit | not caught by any row on this output stage, and kept in the configurations as listed misses |
+| Supply-current stretch row | 10.33 µA at tt, 3.6 V, against 10 µA (a stretch row, which gates nothing) |
+| Slow supply ramps | VREF peaks 16.5% over final on 10 ms ramps at fs_cold and 9.9% at slow_cold (doc/startup_sweep.txt) |
+| Start-up sweep settling | slow tails of 0.1 to 2.8 mV after VCORE is pulled low and at the end of a 1 ms ramp at slow_cold |
+| Crossings | the line bench's started part at sf, -40 °C, 2.5 V still moves 0.67 mV in its late window |
+| Part not built | the core's metal ground return, which comes with the top cell |
 
-Every binding and stretch row of the specification is met at every corner in run A and the
-model row in run E. The amplifier and the start-up leg are not drawn, so signoff labels the
-rows "met on the schematic": their figures count the extracted core and ladder but no
-wiring of the amplifier or of the start-up leg.
+Every binding row and both locked stretch rows are met at every corner in runs A and E, and
+every project row at all five corners in runs A and A2. The amplifier and the start-up leg
+are not drawn, so signoff labels the rows "met on the schematic": their figures count the
+extracted core and ladder but no wiring of the amplifier or of the start-up leg.
