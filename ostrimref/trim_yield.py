@@ -59,7 +59,7 @@ class Corner:
     untrimmed_v: float
     code0_v: float
     code63_v: float
-    code: int
+    code: int | None
 
     @property
     def vtap(self) -> float:
@@ -85,9 +85,14 @@ def read_crossings(path) -> tuple:
         if not 0 < code0 < untrimmed < code63:
             raise YieldError(f"{path}: {name} has VREF {code0}, {untrimmed} and {code63} V at "
                              "codes 0, 41 and 63, which do not rise with the code")
-        if not words[13].isdigit():
+        # A crossing whose line run is a recorded miss prints no trimmed code.
+        if words[12:14] == ["-", "-"]:
+            code = None
+        elif words[13].isdigit():
+            code = int(words[13])
+        else:
             raise YieldError(f"{path}: {name} code {words[13]!r} is not a code")
-        corners.append(Corner(name, process, res, untrimmed, code0, code63, int(words[13])))
+        corners.append(Corner(name, process, res, untrimmed, code0, code63, code))
     if not corners:
         raise YieldError(f"{path}: the crossing table has no rows")
     return tuple(corners)

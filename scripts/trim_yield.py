@@ -115,7 +115,7 @@ def main() -> int:
         worst = mine[trim_yield.worst(mine)]
         model_code = trim.pick_code(corner.untrimmed_v, ladder.NOMINAL_CODE).code
         table.append(f"{corner.name:12} {corner.process:7} {corner.res:5} "
-                     f"{corner.untrimmed_v:9.4f} {corner.vtap:7.4f} {corner.code:>6} "
+                     f"{corner.untrimmed_v:9.4f} {corner.vtap:7.4f} {'-' if corner.code is None else corner.code:>6} "
                      f"{model_code:>6} {len(mine):>5} {sum(not o.passed for o in mine):>5} "
                      f"{worst.error * 100:+8.3f}")
 

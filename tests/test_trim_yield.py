@@ -204,6 +204,12 @@ def test_crossings_read():
     assert corners[2].vtap == pytest.approx(1.1980 / ladder.gain(41))
 
 
+def test_crossings_read_a_line_miss_as_no_code():
+    corners = model.read_crossings(CASES / "crossings_line_miss.txt")
+    assert corners[2].name == "sf_cold_2v5" and corners[2].code is None
+    assert corners[2].untrimmed_v == 1.1579 and corners[0].code == 36
+
+
 def test_mismatch_read():
     record = model.read_mismatch(CASES / "mismatch.txt")
     assert (record.mean_v, record.sigma_v, record.samples) == (1.2, 0.006, 200)
@@ -216,7 +222,7 @@ def test_switches_read():
 
 
 def test_project_records_read():
-    assert len(model.read_crossings(ROOT / "doc" / "crossings.txt")) == 9
+    assert len(model.read_crossings(ROOT / "doc" / "crossings.txt")) == 17
     assert model.read_mismatch(ROOT / "doc" / "mismatch.txt").samples == 200
     model.read_switches(ROOT / "doc" / "ladder_switches.txt")
 
@@ -225,6 +231,7 @@ def test_project_records_read():
     (model.read_crossings, "absent.txt"),
     (model.read_crossings, "crossings_missing_figure.txt"),
     (model.read_crossings, "crossings_garbled_code.txt"),
+    (model.read_crossings, "crossings_code_without_line_miss.txt"),
     (model.read_crossings, "crossings_swapped_codes.txt"),
     (model.read_crossings, "crossings_short_row.txt"),
     (model.read_crossings, "crossings_no_table.txt"),
