@@ -128,7 +128,8 @@ to full current at 2.31 to 2.35 V. The other misses are slow tails after VCORE i
 and at the end of the 1 ms ramp to 2.5 V at slow_cold. The 10 µs and 1 ms ramps and the dips
 do not overshoot, and the longest start-up is 100.8 µs. All 200 samples of the mismatch
 record start, with the untrimmed VREF spread at 0.59% (one sigma) and the worst spare 6.18%.
-signoff/pending lists these misses.
+All 10,000 model dies of the trim yield land within ±0.4% (worst -0.247%, ff with high
+resistors). signoff/pending lists these misses.
 
 Plots, each made on the schematic by the script named in its title at commit 5868c33 or
 72c167d: doc/vref_temperature.png (trimmed VREF against temperature at tt, slow_cold and

@@ -302,7 +302,8 @@ nothing.
 `make trim-yield` (scripts/trim_yield.py, doc/trim_yield.txt) trims 10,000 model dies with
 this procedure. Each die takes its untrimmed VREF from the spread of the crossing sweep and
 the 200-sample record, its own ladder unit mismatch and switch resistance, and a meter error
-of up to ±0.5 mV: all 10,000 land within ±0.4% of 1.2 V, the worst at +0.243%.
+of up to ±0.5 mV: all 10,000 land within ±0.4% of 1.2 V, the worst at -0.247% (ff with
+high resistors).
 
 The law scales the measured VREF by G(code)/G(41), with G(code) = 1 + 26/Rbot and Rbot in ladder
 units. Rbot counts the 62 fixed units, the units of every open segment (1, 2, 4, 8, 16 and 32
