@@ -137,17 +137,20 @@ start-up leg from their schematics.
        Three attempts at the 40 dB stretch row are in the design notes; the third meets it.
        With the extracted core and ladder (``signoff run signoff/ostrimref.toml`` at commit
        bdf5d8a) PSRR at 10 kHz is 46.6 dB at tt, 41.8 at slow_cold and 46.8 at fast_hot:
-       11.8 dB over the binding row and 1.8 dB over the stretch row at slow_cold.
+       11.8 dB over the binding row and 1.8 dB over the stretch row at slow_cold. The output
+       stage of RV9 replaced that amplifier: its x is referred to VSS, Cg is gone, and PSRR
+       at 10 kHz is now 52.7, 46.0 and 55.8 dB (README, runs at commit fe36e2e).
      - psrr bench at every corner on the extracted core; doc/psrr_sweep.txt and
        doc/psrr.png (``make psrr-sweep``, schematic).
    * - RV3
      - On a 10 µs ramp to 2.5 V (tt) VREF followed VDD before the core ran and peaked at
        1.36 V, 13% over its final value, and the kick fired three times.
      - moderate
-     - The kick is current-limited (RV7), and a hold drives x to VDD while no bias current
-       reaches the amplifier, so M6 stays off. In the same sign-off run, on 10 µs ramps to
-       2.5, 3.6 and 5.5 V at all three corners, VREF peaks less than 1e-7 % over its final
-       value.
+     - The kick is current-limited (RV7), and a hold keeps VREF at VSS until the core's
+       current reaches the amplifier, now the supply lockout of RV8. On 10 µs ramps to 2.5,
+       3.6 and 5.5 V VREF peaks at most 0.31% over its final value at the three corners and
+       3.05% at fs_cold (README, runs at commit fe36e2e). Slow ramps of 10 ms still overshoot
+       at fs_cold and slow_cold (signoff/pending).
      - startup bench, which prints vref_peak_v and vref_overshoot_pct, and the project's own
        row startup_overshoot (at most 5% at 2.5, 3.6 and 5.5 V) at every corner;
        doc/startup_sweep.txt.
@@ -217,8 +220,9 @@ Review of the plan for the layout, the model and the procedure
      - serious
      - The circuit fault is planted in the amplifier, which stays schematic: Cc returned to x
        instead of the far end of Rz (tests/faults/cc_without_rz.patch), caught by the
-       phase margin row. A second fault, the hold's hi switch removed, is not caught and is a
-       listed miss in signoff/pending. The layout fault is a missing via on the ladder's
+       phase margin row on the first amplifier. On the output stage of RV9 it, and the
+       removal of the hold's switch, are not caught and are listed misses in
+       signoff/pending; the hold's faults are in RV13. The layout fault is a missing via on the ladder's
        tap-3 bus (tests/faults/ladder_missing_via.patch), caught by LVS. The model's fault
        is in the start-up leg, which no block fit of the model includes: the kick mirror
        drawn at the shortest length leaks from pgate at 125 °C
