@@ -305,6 +305,15 @@ Start-up leg with no standing current
    state, and the slow ramps and dips of doc/startup_sweep.txt show whether a supply
    sequence reaches it.
 
+Started part still moving in the late window
+   The trimmed benches and the model bench read a started part from 150 to 200 µs after a
+   10 µs ramp. With the lockout, parts start in up to 102 µs at the sign-off corners and
+   about 120 µs at sf, -40 °C, 2.5 V. There the crossing record's line bench found VREF
+   still moving 0.67 mV in the window, and in the sign-off run of the kick fault the model
+   bench's started part at slow_cold moved 0.52 mV, against 0.5 mV. The run then gave no
+   figure, so the faults check could not judge the row that catches the fault at fast_hot.
+   The window now sits from 250 to 300 µs (ostrimref/bench.py).
+
 Planted faults on the new stage
    The three faults written for the old amplifier no longer applied and were drawn again.
    With Rz gone and Cc straight from x to out, the phase margin falls to 56.6° (fs_cold) to

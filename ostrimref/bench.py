@@ -18,10 +18,12 @@ TRIM_VDD = TRIM_VDD_V
 
 # supply ramp, the late window that VREF is averaged over and the maximum step
 # A step of 0.1 us or more once hid a limit cycle of the start-up leg with the
-# core. At 20 ns the start-up is resolved, and halving it changes nothing.
+# core. At 20 ns the start-up is resolved, and halving it changes nothing. The lockout
+# lets go only above about 2.2 V, so a part takes up to about 120 us to start (sf,
+# -40 C, 2.5 V), and the window sits from 250 to 300 us.
 RAMP = 10e-6
-STOP = 200e-6
-WINDOW_START = 150e-6
+STOP = 300e-6
+WINDOW_START = 250e-6
 MAX_STEP = 20e-9
 
 # sweeps
