@@ -60,12 +60,12 @@ fast_hot 125 °C and 5.5 V).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| VREF after trim (V) | 1.1952 to 1.2048 | 1.20019 (code 42) | 1.20079 (40) | 1.20163 (44) | accuracy |
+| VREF after trim (V) | 1.1952 to 1.2048 | 1.20019 (code 42) | 1.20082 (40)¹ | 1.20163 (44) | accuracy |
 | VREF untrimmed, code 41 (V) | | 1.1968 | 1.2041 | 1.1912 | accuracy |
 | Tempco, box, -40 to 125 °C (ppm/°C) | 200 (stretch 100) | 18.9 | 7.0 | 53.7 | tempco |
 | Line regulation, 2.5 to 5.5 V (mV/V) | 8 | 0.19 | 0.31 | 0.10 | line |
 | PSRR at 10 kHz (dB) | 30 (stretch 40) | 52.7 | 46.0 | 55.8 | psrr |
-| PSRR, core's share / amplifier's share (dB) | | 52.9 / 82.4 | 46.3 / 74.9 | 51.4 / 58.5 | psrr |
+| PSRR, core's share / amplifier's share (dB)¹ | | 52.9 / 82.2 | 46.3 / 75.0 | 51.4 / 58.5 | psrr |
 | Supply current at code 63, 3.6 V (µA) | 16 (stretch 10), tt only | 10.33 | | | current |
 | Start-up after a 10 µs ramp to 2.5 V (µs) | 200 | 77.9 | 101.6 | 61.7 | startup |
 | Start-up at 3.6 V / 5.5 V, project row (µs) | 200 | 65.0 / 59.7 | 78.2 / 68.2 | 54.2 / 50.4 | startup |
@@ -75,6 +75,12 @@ fast_hot 125 °C and 5.5 V).
 | Loop unity-gain frequency, code 63 (MHz) | | 0.12 | 0.08 | 0.17 | loop |
 | Trim spare, worst of 16 mismatch samples (%) | 1 | 6.87 | 6.42 | 6.41 | trimrange |
 | Model against transistors, -40 to 125 °C (mV) | 1.5 | 0.49 | 0.57 | 0.54 | model |
+
+¹ From the sign-off run of `make test` (.ci/run on a clean clone) at commit 6a4934a, which
+reads the started part from 250 to 300 µs in place of 150 to 200 µs and takes operating
+points by Gear's method. The first run read 1.20079 V at slow_cold and an amplifier's share
+of 82.4 and 74.9 dB at tt and slow_cold. Every other figure of this table printed the same
+in both runs.
 
 Every binding row and both locked stretch rows are met at every corner. The project's own
 stretch row on supply current, 10 µA at tt, reads 10.33 µA and stands on signoff/pending.

@@ -55,16 +55,19 @@ these runs:
 | D | `make noise` | 6cac83f | schematic |
 | E | `signoff sim -j 4 signoff/ostrimref.toml tempco line psrr loop trimrange model` | fdf2b39 | as run A for the transistors, and the Verilog-A model fitted from the same blocks |
 | H | `make hold-margin HOLD_SAMPLES=100` | fe36e2e | schematic, 100 mismatch samples a corner |
+| F | `make test` (.ci/run on a clean clone, empty HOME) | 6a4934a | as run A; the started part is read from 250 to 300 µs in place of 150 to 200 µs |
 
 Run A's model bench failed, because its operating points still used nodesets and landed on
 the held state. Commits 9e74654 to fdf2b39 changed only how the benches take their operating
 points, and run E repeated every bench that rests on one. Its tempco, line, PSRR, loop and
 trim-range figures agree with run A's to the digits of the tables, and the model row comes
-from it.
+from it. Run F, the sign-off run, printed every figure of the table below as runs A and E
+did, except VREF after trim at slow_cold, 1.20082 V against 1.20079 V, where the later
+window lets the started part settle further.
 
 | Parameter | Condition | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| VREF after trim (V) | 27 °C, 3.6 V | 1.1952 to 1.2048 | 1.20019 (code 42) | 1.20079 (code 40) | 1.20163 (code 44) | A |
+| VREF after trim (V) | 27 °C, 3.6 V | 1.1952 to 1.2048 | 1.20019 (code 42) | 1.20082 (code 40) | 1.20163 (code 44) | A, F |
 | VREF before trim, code 41 (V) | 27 °C, 3.6 V | | 1.1968 | 1.2041 | 1.1912 | A |
 | Trim spare, worst of 16 mismatch samples (%) | 27 °C, 3.6 V | at least 1 | 6.87 | 6.42 | 6.41 | A |
 | Tempco, box method (ppm/°C) | -40 to 125 °C | at most 200 (stretch 100) | 18.9 | 7.0 | 53.7 | A |
