@@ -253,7 +253,9 @@ make test       # the unit tests, then signoff run on each configuration in sign
 ```
 
 `.ci/run` installs the Python packages of requirements.txt (and make and patch where they are
-missing) and then runs `make test`, which builds both layouts before sign-off. The main
+missing) and then runs `make test`, which builds both layouts before sign-off. On a clean
+clone with 8 cores it took 40 min at commit 6a4934a, most of it in the whole macro's
+benches and faults. The main
 job's figures come from the extracted core and ladder, so `make typical` builds them too.
 
 Other targets: `make model` compiles the Verilog-A model, `make netlists` rewrites the generated netlists, `make fit` the core fit,
