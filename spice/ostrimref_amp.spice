@@ -135,7 +135,7 @@ xmokn_0 supplyok nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as
 xmokn_1 supplyok nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmokn_2 supplyok nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmokh_0 okhyst nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; a fourth unit while held
-xmoks supplyok hn okhyst vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoks supplyok hn okhyst vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch, W/L 1 against the unit's 0.05, so it sets nothing
 
 * hold node, high while held
 xmup hn supplyok vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; asserts the hold below the trip point, small gate on supplyok
@@ -172,7 +172,7 @@ xmkp_23 hn vss keep23 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=
 xchn hn vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  ; 52 fF to VDD keeps hn up during fast ramps, where the keeper is too weak
 
 * release gate
-xmrn release hn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrn release hn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; W/L 1, far stronger than the release copy's 1/143
 xmrp_0 release1 sensep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; a copy of the sense current, nothing without bias
 xmrp_1 release2 sensep release1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrp_2 release sensep release2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
