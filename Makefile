@@ -70,7 +70,7 @@ plots:
 	$(PYTHON) scripts/plot_loop.py
 	$(PYTHON) scripts/plot_supply_event.py
 
-# records too long for CI, written to doc/
+# records too long for CI, written to doc/; RECORD_JOBS ngspice runs at a time (default 2)
 crossings:
 	$(PYTHON) scripts/crossings.py
 

@@ -2,6 +2,7 @@
 crossings, mismatch)."""
 
 import math
+import os
 import re
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
@@ -16,12 +17,19 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 SPICE = ROOT / "spice"
 
-# Two ngspice runs at a time, each single-threaded by .spiceinit
-WORKERS = 2
-
-
 class RecordError(RuntimeError):
     """A record's input cannot be read or measured."""
+
+
+def workers(environment=os.environ) -> int:
+    """ngspice runs at a time, each single-threaded by .spiceinit: RECORD_JOBS, or two."""
+    text = environment.get("RECORD_JOBS", "2").strip()
+    if not text.isdigit() or int(text) < 1:
+        raise RecordError(f"RECORD_JOBS must be a whole number of at least 1, got {text!r}")
+    return int(text)
+
+
+WORKERS = workers()
 
 
 def _trace(time, values, what: str):

@@ -21,6 +21,10 @@ CONFIG = ROOT / "signoff" / "ostrimref.toml"
 # the trim spare of the skew corners, with the seeds of the trim_spare row
 SPARE_SEEDS = tuple(range(1, 17))
 
+# sf at -40 C and 2.5 V is where the core's low-current state sits closest to holding, so
+# the start-up runs there with mismatch too, with the same seeds
+STARTUP_CROSSING = "sf_cold_2v5"
+
 # Line regulation aimed at on every corner, tighter than the specification's row
 LINE_AIM = 1.0
 
@@ -48,6 +52,7 @@ CROSSINGS = (
     Crossing("fs_res_high", "fs", "high", 27, 3.6, "fs with high res, trim condition"),
     Crossing("tt_cold_5v5", "tt", "typ", -40, 5.5, "tt, cold, highest supply"),
     Crossing("sf_cold_2v5", "sf", "typ", -40, 2.5, "sf, cold, lowest supply"),
+    Crossing("sf_cold_res_low", "sf", "low", -40, 2.5, "sf with low res, cold, lowest supply"),
     Crossing("sf_cold_5v5", "sf", "typ", -40, 5.5, "sf, cold, highest supply"),
     Crossing("sf_hot_2v5", "sf", "typ", 125, 2.5, "sf, hot, lowest supply"),
     Crossing("sf_hot_5v5", "sf", "typ", 125, 5.5, "sf, hot, highest supply"),
@@ -159,6 +164,8 @@ def main() -> int:
     skew = [crossing for crossing in CROSSINGS
             if crossing.process in ("sf", "fs") and crossing.temp == 27]
     jobs += [Job(crossing, "trimrange", seed) for crossing in skew for seed in SPARE_SEEDS]
+    start_crossing = next(crossing for crossing in CROSSINGS if crossing.name == STARTUP_CROSSING)
+    jobs += [Job(start_crossing, "startup", seed) for seed in SPARE_SEEDS]
     # longest first, so the two workers end together
     order = {"line": 0, "startup": 1, "loop": 2, "trimrange": 3}
     jobs.sort(key=lambda job: (order[job.bench], job.seed))
@@ -215,6 +222,18 @@ def main() -> int:
         spare_lines.append(f"{crossing.name:12} {len(samples):7d} {figures.mean:8.2f} "
                            f"{figures.sigma:8.2f} {figures.lowest[1]:8.2f} {figures.lowest[0]:>5}")
 
+    start_lines = []
+    for seed in SPARE_SEEDS:
+        result = results[Job(start_crossing, "startup", seed)]
+        if isinstance(result, str):
+            misses.append(f"{STARTUP_CROSSING}, startup seed {seed}: the run failed, {result}")
+            continue
+        misses += [f"{STARTUP_CROSSING}, startup seed {seed}: {text}"
+                   for text in judge("startup", result, rows)]
+        start_lines.append(f"{seed:4d} {result['vref_final_v']:9.4f} "
+                           f"{cell(result.get('startup_us'), 1):>8} "
+                           f"{cell(result.get('vref_overshoot_pct'), 2):>6}")
+
     text = [
         f"Written by scripts/crossings.py (make crossings) from ngspice runs of the schematic, "
         f"{revision}.",
@@ -225,7 +244,8 @@ def main() -> int:
         "line bench of ostrimref/bench.py (trim at 27 C and 3.6 V, then 2.5 to 5.5 V at the "
         "crossing's temperature). Each figure is held to the row that holds it on the sign-off "
         f"corners. Line regulation is also held to the {LINE_AIM:g} mV/V aimed at. The "
-        "mismatch samples of the skew corners use the seeds of the trim_spare row "
+        "mismatch samples of the skew corners and of the start-up at "
+        f"{STARTUP_CROSSING} use the seeds of the trim_spare row "
         f"({SPARE_SEEDS[0]} to {SPARE_SEEDS[-1]}).",
         "",
         "Results",
@@ -242,6 +262,15 @@ def main() -> int:
         "",
         f"{'crossing':12} {'samples':>7} {'mean %':>8} {'sigma %':>8} {'worst %':>8} {'seed':>5}",
         *spare_lines,
+        "",
+        f"Start-up with mismatch at {STARTUP_CROSSING}",
+        "-" * len(f"Start-up with mismatch at {STARTUP_CROSSING}"),
+        "",
+        "benches/startup.sp at code 41, 10 us ramp to 2.5 V, 10 ns step: final VREF in V, "
+        "start-up time in us and peak over final in percent.",
+        "",
+        f"{'seed':>4} {'final V':>9} {'start us':>8} {'over %':>6}",
+        *start_lines,
         "",
         "Misses",
         "------",

@@ -178,3 +178,14 @@ def test_condition_header_files():
 def test_condition_header_refused(arguments):
     with pytest.raises(ValueError):
         kit.condition_header(*arguments)
+
+
+def test_workers_default_and_setting():
+    assert records.workers({}) == 2
+    assert records.workers({"RECORD_JOBS": "6"}) == 6
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", "1.5", ""])
+def test_workers_refuses_garbage(text):
+    with pytest.raises(records.RecordError):
+        records.workers({"RECORD_JOBS": text})
