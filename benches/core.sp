@@ -6,8 +6,8 @@
 vsupply vsup 0 pwl(0 0 10u {vdd})
 rsupply vsup vdd_pin 1
 
-xcore vdd_pin 0 vcore vtap pgate ibias ostrimref_core
-xstartup vdd_pin 0 pgate vcore ostrimref_startup
+xcore vdd_pin 0 vcore vtap pgate ibias a b ostrimref_core
+xstartup vdd_pin 0 pgate vcore a b ostrimref_startup
 
 * the amplifier's bias diode stands for its bias leg
 xbias ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; the amplifier's 20/4 bias unit

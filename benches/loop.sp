@@ -14,8 +14,8 @@ rsupply vsup vdd_pin 1
 .include trim_pins.spice
 
 * the macro's four leaves, wired as in the top cell but for the probe
-xcore vdd_pin 0 vcore vtap pgate ibias ostrimref_core
-xstartup vdd_pin 0 pgate vcore ostrimref_startup
+xcore vdd_pin 0 vcore vtap pgate ibias a b ostrimref_core
+xstartup vdd_pin 0 pgate vcore a b ostrimref_startup
 xamp vdd_pin 0 vtap inn vref ibias ostrimref_amp
 xladder vref fb 0 t0 t1 t2 t3 t4 t5 ostrimref_ladder
 

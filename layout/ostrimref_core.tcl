@@ -551,10 +551,10 @@ label_port vss metal1 [expr {$ring_left + 0.8}] [expr {$row0_y + 25.5}]
 label_port vcore metal3 $vcore_lane [expr {($vcore_y + $vcore_bus) / 2}]
 label_port pgate metal3 $pgate_lane [expr {($pgate_y + $pgate_bus) / 2}]
 label_port ibias metal2 [expr {$ibias_end - 0.3}] $ibias_bus
+label_port a metal3 $a_lane [expr {$a_bus + 4.0}]
+label_port b metal3 $b_lane [expr {$b_bus + 4.0}]
 
 set middle [expr {($row0_y + $row1_y) / 2}]
-label_net a metal3 $a_lane [expr {$a_bus + 4.0}]
-label_net b metal3 $b_lane [expr {$b_bus + 4.0}]
 label_net m3d metal1 $m3d_lane $middle
 label_net m3e metal2 [expr {$stack_x - 1.29}] [expr {$row0_y + 8.0}]
 label_net pcas metal3 $pcas_lane [expr {$bias_y - 10.0}]

@@ -93,14 +93,14 @@ def transistor_deck(setup: Setup, points) -> str:
     lines = []
     for index, point in enumerate(points):
         lines += _set(point) + [bench.OPERATING_POINT, "op", f"let vref_{index} = v(vref)",
-                                f"let drop_{index} = v(xdut.xcore.a) - v(xdut.xcore.b)",
+                                f"let drop_{index} = v(xdut.a) - v(xdut.b)",
                                 f"print vref_{index} drop_{index}"]
     control = "\n".join(lines)
     circuit = _circuit(setup, "xdut vdd_pin 0 vref t0 t1 t2 t3 t4 t5 ostrimref", points[0],
                        "operating points against the model")
     return circuit + f"""
 .control
-save v(vref) v(xdut.xcore.a) v(xdut.xcore.b)
+save v(vref) v(xdut.a) v(xdut.b)
 {control}
 .endc
 .end

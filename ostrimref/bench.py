@@ -176,9 +176,9 @@ def transient_deck(setup: Setup, code: int, temp: float, vdd: float) -> str:
                        "VREF after a supply ramp")
     return circuit + f"""
 .control
-save v(vref) v(xdut.xcore.a) v(xdut.xcore.b)
+save v(vref) v(xdut.a) v(xdut.b)
 tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}
-let core_drop = v(xdut.xcore.a) - v(xdut.xcore.b)
+let core_drop = v(xdut.a) - v(xdut.b)
 meas tran vref_late avg v(vref) from={WINDOW_START:g} to={STOP:g}
 meas tran vref_high max v(vref) from={WINDOW_START:g} to={STOP:g}
 meas tran vref_low min v(vref) from={WINDOW_START:g} to={STOP:g}
@@ -199,11 +199,11 @@ def ac_deck(setup: Setup, code: int, temp: float, vdd: float,
                        f"supply ripple at {frequency:g} Hz")
     return circuit + f"""
 .control
-save v(vref) v(vdd_pin) v(xdut.vtap) v(xdut.xcore.a) v(xdut.xcore.b)
+save v(vref) v(vdd_pin) v(xdut.vtap) v(xdut.a) v(xdut.b)
 {OPERATING_POINT}
 op
 let op_vref_v = v(vref)
-let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
+let op_core_drop_v = v(xdut.a) - v(xdut.b)
 print op_vref_v op_core_drop_v
 {OPERATING_POINT}
 ac lin 1 {frequency:g} {frequency:g}
@@ -232,11 +232,11 @@ def ac_sweep_deck(setup: Setup, code: int, temp: float, vdd: float, table: str,
     return circuit + f"""
 .control
 set wr_singlescale
-save v(vref) v(vdd_pin) v(xdut.xcore.a) v(xdut.xcore.b)
+save v(vref) v(vdd_pin) v(xdut.a) v(xdut.b)
 {OPERATING_POINT}
 op
 let op_vref_v = v(vref)
-let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
+let op_core_drop_v = v(xdut.a) - v(xdut.b)
 print op_vref_v op_core_drop_v
 {OPERATING_POINT}
 ac dec {points} {start:g} {stop:g}
@@ -268,7 +268,7 @@ set wr_singlescale
 {OPERATING_POINT}
 op
 let op_vref_v = v(vref)
-let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
+let op_core_drop_v = v(xdut.a) - v(xdut.b)
 print op_vref_v op_core_drop_v
 {OPERATING_POINT}
 noise v(vref) vsupply dec {points} {start:g} {stop:g} 1
@@ -286,11 +286,11 @@ def op_deck(setup: Setup, code: int, temp: float, vdd: float) -> str:
     circuit = _circuit(setup, code, temp, vdd, "vsupply vsup 0 dc {vdd}", "operating point")
     return circuit + f"""
 .control
-save v(vref) v(xdut.xcore.a) v(xdut.xcore.b)
+save v(vref) v(xdut.a) v(xdut.b)
 {OPERATING_POINT}
 op
 let op_vref_v = v(vref)
-let op_core_drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
+let op_core_drop_v = v(xdut.a) - v(xdut.b)
 print op_vref_v op_core_drop_v
 .endc
 .end

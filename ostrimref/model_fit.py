@@ -38,7 +38,7 @@ START_PGATE_BELOW_VDD = 1.5
 START_VCORE = 1.15
 
 # nodes that decide which operating point the core alone finds
-CORE_STATE_NODES = ("vcore", "vtap", "pgate", "xcore.a", "xcore.b", "xcore.m3d", "xcore.m3e",
+CORE_STATE_NODES = ("vcore", "vtap", "pgate", "a", "b", "xcore.m3d", "xcore.m3e",
                     "xcore.pcas", "xcore.hi2", "xcore.hi1", "xcore.x0", "xcore.x1", "xcore.x4")
 CORE_AC_AGREEMENT_V = 0.1e-3
 
@@ -336,7 +336,7 @@ def core_deck(setup: Setup, temperatures=FIT_TEMPERATURES, supplies=FIT_SUPPLIES
     for temp in temperatures:
         lines += [f"option temp={temp:g}",
                   f"tran {CORE_STEP_US * 1e-6:g} {stop:.6g} 0 {CORE_STEP_US * 1e-6:g}",
-                  "let drop = v(xcore.a) - v(xcore.b)"]
+                  "let drop = v(a) - v(b)"]
         names = []
         for vdd, end in zip(supplies, ends):
             tag = f"{_label(temp)}_{_label(vdd)}"
@@ -361,11 +361,11 @@ def core_deck(setup: Setup, temperatures=FIT_TEMPERATURES, supplies=FIT_SUPPLIES
 
 vsupply vdd 0 pwl({source})
 vbias ibias 0 dc {IBIAS_LOAD_V}
-xcore vdd 0 vcore vtap pgate ibias ostrimref_core
+xcore vdd 0 vcore vtap pgate ibias a b ostrimref_core
 .ic v(pgate)={VNOM - START_PGATE_BELOW_VDD:g} v(vcore)={START_VCORE:g}
 
 .control
-save v(vcore) v(vtap) v(xcore.a) v(xcore.b) i(vbias) {' '.join(f'v({node})' for node in CORE_STATE_NODES)}
+save v(vcore) v(vtap) v(a) v(b) i(vbias) {' '.join(f'v({node})' for node in CORE_STATE_NODES)}
 {control}
 .endc
 .end
@@ -417,14 +417,14 @@ def core_ac_deck(setup: Setup, temp: float, vdd: float, state: dict, table: str)
 
 vsupply vdd 0 dc {vdd:g} ac 1
 vbias ibias 0 dc {IBIAS_LOAD_V}
-xcore vdd 0 vcore vtap pgate ibias ostrimref_core
+xcore vdd 0 vcore vtap pgate ibias a b ostrimref_core
 {nodesets}
 
 .control
 option temp={temp:g}
 op
 let ac_vcore = v(vcore)
-let ac_drop = v(xcore.a) - v(xcore.b)
+let ac_drop = v(a) - v(b)
 print ac_vcore ac_drop
 ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}
 set wr_singlescale

@@ -37,8 +37,8 @@ DECK = """* ostrimref core alone over temperature
 
 vsupply vsup 0 {{vdd}}
 rsupply vsup vdd_pin 1
-xcore vdd_pin 0 vcore vtap pgate ibias ostrimref_core
-xstartup vdd_pin 0 pgate vcore ostrimref_startup
+xcore vdd_pin 0 vcore vtap pgate ibias a b ostrimref_core
+xstartup vdd_pin 0 pgate vcore a b ostrimref_startup
 
 * the amplifier's bias diode as the load of ibias
 xbias ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -48,11 +48,11 @@ vunit unit_top 0 0.1
 xunit unit_top 0 0 {unit_cell} l={unit_length}
 
 .control
-save v(vcore) v(vtap) v(xcore.a) v(xcore.b) i(vunit)
+save v(vcore) v(vtap) v(a) v(b) i(vunit)
 dc temp -40 125 5
 set wr_singlescale
 set wr_vecnames
-wrdata core_temp.txt v(vcore) v(vtap) v(xcore.a) v(xcore.b) i(vunit)
+wrdata core_temp.txt v(vcore) v(vtap) v(a) v(b) i(vunit)
 .endc
 .end
 """

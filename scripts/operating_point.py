@@ -33,7 +33,7 @@ op
 let vcore_v = v(xdut.vcore)
 let vtap_v = v(xdut.vtap)
 let vref_v = v(vref)
-let id_ua = (v(xdut.xcore.a) - v(xdut.xcore.b)) / ({r_units} * 0.1 / (-i(vunit))) * 1e6
+let id_ua = (v(xdut.a) - v(xdut.b)) / ({r_units} * 0.1 / (-i(vunit))) * 1e6
 let idd_ua = -i(vsupply) * 1e6
 print vcore_v vtap_v vref_v id_ua idd_ua
 .endc

@@ -23,8 +23,8 @@ CORE = """* ostrimref core and start-up, started on a supply ramp
 .include {root}/spice/ostrimref_core.spice
 .include {root}/spice/ostrimref_startup.spice
 vsupply vdd 0 pwl(0 0 10u {{vdd}})
-xcore vdd 0 vcore vtap pgate ibias ostrimref_core
-xstartup vdd 0 pgate vcore ostrimref_startup
+xcore vdd 0 vcore vtap pgate ibias a b ostrimref_core
+xstartup vdd 0 pgate vcore a b ostrimref_startup
 xbias ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vunit unit 0 {unit_v}
 xunit unit 0 0 sky130_fd_pr__res_high_po_0p69 l=30
@@ -35,7 +35,7 @@ tran 20n 150u 0 20n
 let last = length(time) - 1
 let vcore_v = v(vcore)[last]
 let pgate_v = v(pgate)[last]
-let drop = v(xcore.a)[last] - v(xcore.b)[last]
+let drop = v(a)[last] - v(b)[last]
 let unit_a = -i(vunit)[last]
 print vcore_v pgate_v drop unit_a
 .endc
@@ -48,7 +48,7 @@ LEG = """* ostrimref start-up leg at the core's operating point
 vsupply vdd 0 {{vdd}}
 vcore vcore 0 {vcore}
 vpgate pgate 0 {pgate}
-xstartup vdd 0 pgate vcore ostrimref_startup
+xstartup vdd 0 pgate vcore a b ostrimref_startup
 .control
 op
 let rest_a = -i(vsupply)

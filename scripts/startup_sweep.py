@@ -21,7 +21,7 @@ FOLDER = ROOT / "build" / "startup_sweep"
 BENCHES = ROOT / "benches"
 SKEW = ROOT / "signoff" / "ostrimref_skew.toml"
 
-CORNERS = ("tt", "slow_cold", "fast_hot", "fs_cold", "sf_hot")
+CORNERS = ("tt", "slow_cold", "fast_hot", "fs_cold", "sf_cold", "sf_hot")
 STEPS = (10e-9, 5e-9)
 COARSE_STEP = 0.2e-6
 
@@ -83,10 +83,10 @@ rpull pull_drive pull_gate 1k
 xpull xdut.vcore pull_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 {state}
 .control
-save v(vdd_pin) v(xdut.vcore) v(vref) v(xdut.xcore.a) v(xdut.xcore.b)
+save v(vdd_pin) v(xdut.vcore) v(vref) v(xdut.a) v(xdut.b)
 tran {step:g} {stop} 0 {step:g}
 set wr_singlescale
-wrdata {name}.txt v(vdd_pin) v(xdut.vcore) v(vref) v(xdut.xcore.a)-v(xdut.xcore.b)
+wrdata {name}.txt v(vdd_pin) v(xdut.vcore) v(vref) v(xdut.a)-v(xdut.b)
 {keep}
 .endc
 .end
@@ -94,7 +94,7 @@ wrdata {name}.txt v(vdd_pin) v(xdut.vcore) v(vref) v(xdut.xcore.a)-v(xdut.xcore.
 
 
 def corners() -> dict:
-    """The locked corners and the two skew corners of the project's configurations, by name."""
+    """The locked corners and the skew corners of the project's configurations, by name."""
     found = {}
     for path in (kit.LIMITS, SKEW):
         for corner in tomllib.loads(path.read_text())["corner"]:
@@ -524,8 +524,8 @@ def write(rows, misses, placed, largest, trim_range, revision, elapsed, cpu, cou
         "1 ohm, each TRIM pin following the supply through 1 kohm, 10 pF and the gate of a 10/1 "
         "nfet_g5v0d10v5 on VREF. A second 10/1 NMOS on VCORE, off in every run but the pull-down, "
         "takes VCORE to ground for 1 us (gate edges of 0.1 us) once the part has settled. Each "
-        f"corner keeps its process, passives and temperature ({', '.join(CORNERS)}; fs_cold and "
-        "sf_hot from signoff/ostrimref_skew.toml), and the case sets the supply.",
+        f"corner keeps its process, passives and temperature ({', '.join(CORNERS)}; fs_cold, "
+        "sf_cold and sf_hot from signoff/ostrimref_skew.toml), and the case sets the supply.",
         "",
         "Every case runs at a maximum step of 10 ns and of 5 ns (the fourth argument of tran). A "
         f"phase is settled when VREF and VCORE each move at most {SETTLED_V * 1e3:g} mV "

@@ -35,7 +35,7 @@ xdut vdd_pin 0 vref t0 t1 t2 t3 t4 t5 ostrimref
 op
 let vref_v = v(vref)
 let vcore_v = v(xdut.vcore)
-let drop_v = v(xdut.xcore.a) - v(xdut.xcore.b)
+let drop_v = v(xdut.a) - v(xdut.b)
 print vref_v vcore_v drop_v
 .endc
 .end

@@ -2,7 +2,8 @@
 * The MOS devices are hand-written. The resistor strings between the markers are
 * typed out by scripts/gen_core_strings.py from ostrimref/core.py.
 
-.subckt ostrimref_core vdd vss vcore vtap pgate ibias
+.subckt ostrimref_core vdd vss vcore vtap pgate ibias a b
+* a and b are brought out for the start-up leg, which reads ID*R between them.
 
 * peaking pair, one 16/8 unit repeated
 xm2_0 b a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; two units, 256 um2 for 0.5 mV sigma, IC near 0.15

@@ -1,6 +1,6 @@
-* ostrimref_startup: current-limited kick, released on vcore, pull-up cut off once the core runs
+* ostrimref_startup: current-limited kick, released on the core's current, pull-up cut off once the core runs
 
-.subckt ostrimref_startup vdd vss pgate vcore
+.subckt ostrimref_startup vdd vss pgate vcore a b
 
 * weak pull-up behind a cut-off device
 * The chain's gates sit on vcore, so the pull-up weakens as the core starts. Once the
@@ -19,8 +19,29 @@ xmpu_5 kg vcore pu5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.1
 xmkd kg kg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; diode
 xmkick pgate kg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; ten times the pull-up
 
-* sense
-xmsense kg vcore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; W/L 2 outruns the pull-up once vcore passes about 0.75 V
+* sense, on vcore and on the detector in series
+* The detector alone cannot tell a dead core: with no current in the core its output
+* keeps whatever level it had, so vcore must be up as well. vcore alone cannot tell
+* the core's low-current state (vcore near 0.7 V, 2.5 mV across R), which overlaps
+* the sense's threshold at sf, -40 C.
+xmsense kg vcore sn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; W/L 2 outruns the pull-up once vcore passes about 0.75 V
+xmsenr sn run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; same size, gate swings rail to rail
+
+* core-current detector
+* A copy of M2 on a against five copies of an M3 unit on b. Per unit, M2 runs 6.5 times
+* M3's current at the operating point and the same current at ID*R = 0, so run goes
+* high where ID*R passes N*VT*ln(2.5), about 41 mV at -40 C against 68 to 76 mV
+* running and 2.5 mV in the low-current state.
+xmda dd a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1/32 of M2's W, 20 to 70 nA running
+xmdb_0 run b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; five units of the same shape as xmda
+xmdb_1 run b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdb_2 run b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdb_3 run b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdb_4 run b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdp dd dd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; diode
+xmdc_0 run dd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; two units, so the trip is at a per-unit ratio of 5/2
+xmdc_1 run dd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrun run vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; holds run low on the supply ramp, while both sides carry almost nothing
 
 * cut-off latch
 * A copy of the core current lifts cut, and two units of the kick diode hold it down while
@@ -51,5 +72,8 @@ xmreset cut rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 p
 cwire_kg kg vss 2f
 cwire_cut cut vss 2f
 cwire_rearm rearm vss 2f
+cwire_sn sn vss 1f
+cwire_run run vss 2f
+cwire_dd dd vss 2f
 
 .ends ostrimref_startup
