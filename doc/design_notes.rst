@@ -66,9 +66,31 @@ Kick sensed on pgate
 Pull-up outran the sense device at 5.5 V
    With the pull-up gates on vss, the kick gate stayed high once the core had started at
    fast_hot, and ID ran 50% high. The six long pull-up devices now take their gates from
-   vcore, so the pull-up weakens once the core runs. scripts/startup_leg.py measures the
+   vcore, so the pull-up weakens once the core runs. scripts/startup_leg.py then measured the
    standing current at 119 nA (tt, 3.6 V), 455 nA at fast_hot, and the kick device's
    leakage at 93 pA at fast_hot.
+
+Low-current state held at sf, -40 °C
+   With low passives at 2.5 V the core has a third DC state beside zero and running: VCORE
+   0.707 V, 2.5 mV across R against 76 mV running, and 1.57 µA from the supply (start-up
+   bench with the core and the ladder extracted, signoff/ostrimref_skew.toml at sf_cold,
+   commit e3eb12d). The tap divider takes about 140 nA from VCORE, M3 carries the mirror's
+   copy of it near triode, and the peaking loop balances there. The leg released its kick on
+   VCORE's level, and the W/L 2 sense already conducts at 0.7 V with slow NMOS at -40 °C, so
+   it took most of the pull-up's current and the kick stayed too weak to lift the core. With
+   typical passives, 7 of the 16 mismatch seeds of the crossing record stayed there too.
+   A detector now reads ID·R itself: a copy of M2 on node a against five copies of an M3
+   unit on node b, through a 1:2 PMOS mirror. Its output goes high where ID·R passes about
+   N·VT·ln 2.5, half of the running value at every temperature, and the sense needs both
+   that output and VCORE. A first version put the sense and the re-arm on the detector
+   alone. On 10 µs ramps to 3.6 and 5.5 V at tt, ss and fs the core fell back once the kick
+   let go, the detector's output kept its high level because neither side carried current
+   any more, and the part stayed dead. VCORE in series clears that, since it falls with the
+   core. scripts/startup_leg.py (schematic, commit f9665d5) puts the trip at 34 to 71 mV
+   against 68 to 140 mV running over the six corners and three supplies, 45% to 59% of the
+   running value, and the leg's current at rest at 27 to 82 nA, most of it in the detector.
+   doc/crossings.txt holds the start-up at sf, -40 °C with both passive cards and with the
+   16 mismatch samples.
 
 Trim ladder
 -----------
@@ -297,7 +319,7 @@ Start-up leg with no standing current
    and fast_hot drew 16.1 to 17.3 µA against the 16 µA row. A cut-off latch now sits behind
    the pull-up (a copy of the core current lifts it once the core runs), with a re-arm
    branch of six long PMOS that clears it when VCORE falls while the core still carries
-   current. The leg draws 4 to 8 nA at rest. Its re-arm sense was first drawn 1/4, and the
+   current. The latch and the re-arm drew 4 to 8 nA at rest. Its re-arm sense was first drawn 1/4, and the
    line and tempco operating points then settled on the core's low-current solutions
    (VCORE near 0.6 V, ID near 25 nA) with the pull-up cut off. Drawn 0.42/20, it raises the
    re-arm threshold from 0.44-0.86 V to 0.60-0.97 V. The start-up sweep's cases with VCORE
@@ -307,7 +329,7 @@ Start-up leg with no standing current
 
 Started part still moving in the late window
    The trimmed benches and the model bench read a started part from 150 to 200 µs after a
-   10 µs ramp. With the lockout, parts start in up to 102 µs at the sign-off corners and
+   10 µs ramp. With the lockout, parts started in up to 102 µs at the sign-off corners and
    about 120 µs at sf, -40 °C, 2.5 V. There the crossing record's line bench found VREF
    still moving 0.67 mV in the window, and in the sign-off run of the kick fault the model
    bench's started part at slow_cold moved 0.52 mV, against 0.5 mV. The run then gave no
@@ -329,22 +351,21 @@ Planted faults on the new stage
 Open observations
 -----------------
 
-On 10 ms supply ramps VREF overshoots: 16.3% to 16.5% over final at fs_cold and 9.9% at
-slow_cold (doc/startup_sweep.txt, ``make startup-sweep``, schematic, spice/ at 97e5f00). The
-sweep's coarse survey shows the hold letting go near 2.2 V while the core still runs in a
-low-current state (VCORE 0.82 V, 3.7 mV across R against 68 mV when running, VREF 0.41 to
-0.49 V). The core jumps to full current at 2.31 to 2.35 V, and VREF overshoots as it
-follows. The lockout's release asks only that four bias units outrun the keeper, which a
-few percent of the core's current does. Raising the rising trip point past 2.35 V leaves too
-little room below 2.5 V at slow_cold, where it already reaches 2.35 V with mismatch. A
-release condition on the core's full current is not built yet, and the miss stands on
-signoff/pending.
+The lockout lets go once four bias units outrun its keeper, which a few percent of the
+core's current does, so on a slow ramp it can let go before the core runs. With the start-up
+leg that released on VCORE's level, the core then sat in a low-current state (VCORE 0.82 V,
+3.7 mV across R) until 2.31 to 2.35 V, and on 10 ms ramps VREF overshot by 16.5% at
+fs_cold and 9.9% at slow_cold as the core jumped to full current. With the leg that
+releases on ID·R, the coarse survey of doc/startup_sweep.txt (``make startup-sweep``,
+schematic, spice/ at f9665d5) shows the core at full current by 2.07 to 2.17 V on those
+ramps at fs_cold, slow_cold and sf_cold, and VREF peaks at most 3.4% over final. A release
+of the hold on the core's full current is not built.
 
-The start-up at tt is not monotonic. In doc/startup.png (``make plots``, schematic, commit
-5868c33) VREF rises to about 0.45 V for about 3 µs, 8 to 26 µs after the 10 µs ramp ends,
-falls back to 0 V, and rises to its final value about 10 µs later. VCORE swings up to 1.28 V
-during the ramp to 5.5 V. Both stay
-below the final value and within the start-up time, so no row reads them. The likely cause
+The start-up at tt is not monotonic. In doc/startup.png (``python3 scripts/plot_startup.py``,
+schematic, commit f9665d5) VREF rises to 0.45 to 0.49 V for 3 to 4 µs, 5 to 17 µs after the
+10 µs ramp ends, falls back to 0 V, and rises to its final value about 12 to 16 µs later.
+VCORE swings up to 1.42 V during the ramp to 5.5 V. Both stay below the final value and
+within the start-up time, so no row reads them. The likely cause
 is a first release of the hold while the core's current is still rising, followed by the
 lockout asserting again, but the hold's nodes were not probed through that window.
 

@@ -277,10 +277,10 @@ row below runs there and at the three locked corners in signoff/ostrimref.toml.
      - A supply lockout with hysteresis asserts the hold below its trip point whatever the
        core does. Its keeper needs no bias, and it lets go once four whole 20/4 bias units
        outrun the keeper. While held, two diodes clamp x near 1.5 V, so M6 holds VREF at
-       VSS. Every start-up at the five corners and three supplies settles within 102 µs with
+       VSS. Every start-up at the six corners and three supplies settles within 85 µs with
        a peak of at most 3.05% over final. Operating points are taken from a power-up,
        because the lockout's latch made bare ones land on the held state.
-     - start-up and overshoot rows at 2.5, 3.6 and 5.5 V at five corners;
+     - start-up and overshoot rows at 2.5, 3.6 and 5.5 V at six corners;
        doc/hold_margin.txt (``make hold-margin``, mismatch samples at fs_cold 5.5 V and
        slow_cold 2.5 V).
    * - RV9
@@ -290,10 +290,10 @@ row below runs there and at the three locked corners in signoff/ostrimref.toml.
      - The output stage is now an NMOS device with a PMOS source, and the NMOS-input first
        stage puts x on VSS through PMOS diodes on both sides and an NMOS mirror, so Cc hangs
        on no node that follows VDD. A 1 V step moves VREF by at most 1.39% and the 3 V swing
-       by at most 0.97% over the five corners, and 50 µs later VREF lies within 0.045% of
+       by at most 0.97% over the six corners, and 50 µs later VREF lies within 0.046% of
        its new value.
      - supply_steps, supply_steps_settling, supply_swing and supply_swing_settling rows
-       (benches/supply_events.sp) at five corners. tests/test_event_decks.py checks the
+       (benches/supply_events.sp) at six corners. tests/test_event_decks.py checks the
        bench's measures.
    * - RV10
      - A brown-out from 3.6 V to 1.5 or 2.0 V lets VREF follow VDD and overshoot by 21% to
@@ -301,19 +301,19 @@ row below runs there and at the three locked corners in signoff/ostrimref.toml.
      - serious
      - The lockout of RV8 holds VREF at VSS during the dip, and Cc of 4.1 pF keeps the
        release from slewing x faster than the output can follow. The peak over final is at
-       most 2.4% at the five corners and VREF is back within 1% in at most 39 µs.
-     - brownout_peak and brownout_recovery rows (benches/brownout.sp) at five corners;
+       most 2.4% at the six corners and VREF is back within 1% in at most 39 µs.
+     - brownout_peak and brownout_recovery rows (benches/brownout.sp) at six corners;
        ``make startup-sweep`` for the slow ramps and dips.
    * - RV11
      - The start-up leg's and the hold's pull-up chains draw current for ever, and
        fast_hot reaches 16.1 to 17.3 µA against 16 µA.
      - moderate
      - The start-up leg's pull-up sits behind a cut-off latch that a copy of the core
-       current sets once the core runs (4 to 8 nA at rest), and the hold's keeper is off
-       once released. fast_hot draws at most 15.61 µA at code 63. The 10 µA stretch row at
-       tt reads 10.33 µA.
+       current sets once the core runs (the leg draws 27 to 82 nA at rest), and the hold's
+       keeper is off once released. fast_hot draws at most 15.69 µA at code 63. The 10 µA
+       stretch row at tt reads 10.37 µA.
      - supply_current_every_supply and supply_current rows (code 63, 2.5, 3.6 and 5.5 V)
-       at five corners, and the stretch row at tt, which gates nothing and stands on
+       at six corners, and the stretch row at tt, which gates nothing and stands on
        signoff/pending.
    * - RV12
      - The core's ground returns through its guard rings, about 2 mV proportional to
@@ -352,7 +352,7 @@ Review of the plan for the output stage and the whole macro drawn
      - critical
      - Confirmed, and also found that Cc injects 2 pC per volt into VREF even when x follows
        VDD. Cc now hangs between x, referred to VSS, and VREF (RV9).
-     - the supply-step rows at five corners.
+     - the supply-step rows at six corners.
    * - RQ2
      - A hold gated off once the core runs fails the dip to 1.5 V, and a pull-up fed only
        from a bias is zero on a slow ramp.
@@ -379,3 +379,21 @@ Review of the plan for the output stage and the whole macro drawn
      - moderate
      - For the whole macro drawn; nothing is drawn in this step.
      - listed on signoff/pending.
+
+Review of the output stage at every supply
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 33 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV14
+     - At sf, -40 °C, 2.5 V the core holds a low-current state and VREF sits at 0.34 V.
+     - critical
+     - The kick lets go only once a detector reads ID·R above about half its running value.
+     - startup rows at sf_cold; doc/crossings.txt.

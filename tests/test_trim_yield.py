@@ -222,7 +222,7 @@ def test_switches_read():
 
 
 def test_project_records_read():
-    assert len(model.read_crossings(ROOT / "doc" / "crossings.txt")) == 17
+    assert len(model.read_crossings(ROOT / "doc" / "crossings.txt")) == 18
     assert model.read_mismatch(ROOT / "doc" / "mismatch.txt").samples == 200
     model.read_switches(ROOT / "doc" / "ladder_switches.txt")
 

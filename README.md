@@ -9,8 +9,10 @@ A unit-matched divider takes VTAP = a·VCORE from it, and a two-stage Miller amp
 to 1.2 V through a feedback divider whose bottom leg holds a 6-bit binary trim ladder. The trim
 is set once, at 27 °C and 3.6 V, and scales the output, so a constant error of the core is
 removed without adding slope. The macro has no logic: each TRIM pin drives its ladder switch
-directly. Below a supply trip point of about 2.2 V a lockout inside the amplifier holds VREF
-at VSS, and it lets go only once the core's bias current reaches the amplifier.
+directly. A start-up leg kicks the core out of its zero-current state and lets go once a
+detector reads the core's current, as ID·R, above about half its running value. Below a
+supply trip point of about 2.2 V a lockout inside the amplifier holds VREF at VSS, and it
+lets go only once the core's bias current reaches the amplifier.
 
 ```
    VDD ──┬───────────────┬──────────────────────────┬────────────────┐
@@ -18,8 +20,8 @@ at VSS, and it lets go only once the core's bias current reaches the amplifier.
    ┌─────┴──────┐  ┌─────┴───────────┐     ┌────────┴───────┐        │
    │  start-up  │─►│      core       │ibias│   amplifier    │        │
    │ kick, sense│  │ peaking mirror, ├────►│ 2-stage Miller ├────────┼──► VREF
-   │ cut-off    │  │ R, R1, tap      │vtap │ + (NMOS in) -  │        │
-   │ pull-up    │  │                 │     │ supply lockout │        │
+   │ ID·R detect│◄─┤ R, R1, tap      │vtap │ + (NMOS in) -  │        │
+   │ cut-off    │  │ a, b to start-up│     │ supply lockout │        │
    └────────────┘  └────────┬────────┴────►└───────────▲────┘        │
                             │                       fb │   ┌─────────┴───┐
                             │                          └───┤   ladder    │◄── TRIM[5:0]
@@ -34,18 +36,14 @@ layout views and how to trim.
 
 ## Results
 
-The figures below come from `signoff sim` runs of the netlists in spice/ at commit fe36e2e,
+The figures below come from `signoff sim` runs of the netlists in spice/ at commit f9665d5,
 which simulate the core and the ladder from their extracted layouts (device parameters and
 wiring capacitance) and the amplifier and the start-up leg from their schematics, since those
 two leaves are not drawn yet:
 
-- Locked corners: `signoff sim -j 5 signoff/ostrimref.toml accuracy tempco line psrr current
-  startup loop supply_events brownout trimrange model`. Its model bench failed on an operating
-  point that landed on the held state, so the model row comes from `signoff sim -j 4
-  signoff/ostrimref.toml tempco line psrr loop trimrange model` at commit fdf2b39. The
-  commits between changed only how the benches take their operating points, and the other
-  figures of that run agree with the first to the digits of the table.
-- Skew corners: `signoff sim -j 3 signoff/ostrimref_skew.toml startup supply_events brownout
+- Locked corners: `signoff sim -j 4 signoff/ostrimref.toml accuracy tempco line psrr current
+  startup loop supply_events brownout trimrange model`.
+- Skew corners: `signoff sim -j 8 signoff/ostrimref_skew.toml startup supply_events brownout
   current loop`.
 
 The previous design's table also had a column with every leaf simulated from its schematic.
@@ -60,48 +58,44 @@ fast_hot 125 °C and 5.5 V).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| VREF after trim (V) | 1.1952 to 1.2048 | 1.20019 (code 42) | 1.20082 (40)¹ | 1.20163 (44) | accuracy |
+| VREF after trim (V) | 1.1952 to 1.2048 | 1.20019 (code 42) | 1.20082 (40) | 1.20163 (44) | accuracy |
 | VREF untrimmed, code 41 (V) | | 1.1968 | 1.2041 | 1.1912 | accuracy |
 | Tempco, box, -40 to 125 °C (ppm/°C) | 200 (stretch 100) | 18.9 | 7.0 | 53.7 | tempco |
 | Line regulation, 2.5 to 5.5 V (mV/V) | 8 | 0.19 | 0.31 | 0.10 | line |
-| PSRR at 10 kHz (dB) | 30 (stretch 40) | 52.7 | 46.0 | 55.8 | psrr |
-| PSRR, core's share / amplifier's share (dB)¹ | | 52.9 / 82.2 | 46.3 / 75.0 | 51.4 / 58.5 | psrr |
-| Supply current at code 63, 3.6 V (µA) | 16 (stretch 10), tt only | 10.33 | | | current |
-| Start-up after a 10 µs ramp to 2.5 V (µs) | 200 | 77.9 | 101.6 | 61.7 | startup |
-| Start-up at 3.6 V / 5.5 V, project row (µs) | 200 | 65.0 / 59.7 | 78.2 / 68.2 | 54.2 / 50.4 | startup |
-| VREF peak over final at 2.5, 3.6 and 5.5 V, project row (%) | 5 | 0 | 0.31 | 0 | startup |
+| PSRR at 10 kHz (dB) | 30 (stretch 40) | 52.6 | 46.0 | 55.7 | psrr |
+| PSRR, core's share / amplifier's share (dB) | | 52.8 / 82.1 | 46.3 / 75.0 | 51.4 / 58.5 | psrr |
+| Supply current at code 63, 3.6 V (µA) | 16 (stretch 10), tt only | 10.37 | | | current |
+| Start-up after a 10 µs ramp to 2.5 V (µs) | 200 | 68.4 | 84.6 | 55.7 | startup |
+| Start-up at 3.6 V / 5.5 V, project row (µs) | 200 | 61.9 / 58.2 | 72.7 / 65.3 | 50.8 / 48.3 | startup |
+| VREF peak over final at 2.5, 3.6 and 5.5 V, project row (%) | 5 | 0 | 0.24 | 0 | startup |
 | Phase margin, worse of codes 0 and 63 (°) | 55 | 80.2 | 70.2 | 82.7 | loop |
 | Gain margin, worse of codes 0 and 63 (dB) | | 14.7 | 16.0 | 13.5 | loop |
 | Loop unity-gain frequency, code 63 (MHz) | | 0.12 | 0.08 | 0.17 | loop |
-| Trim spare, worst of 16 mismatch samples (%) | 1 | 6.87 | 6.42 | 6.41 | trimrange |
-| Model against transistors, -40 to 125 °C (mV) | 1.5 | 0.49 | 0.57 | 0.54 | model |
-
-¹ From the sign-off run of `make test` (.ci/run on a clean clone) at commit 6a4934a, which
-reads the started part from 250 to 300 µs in place of 150 to 200 µs and takes operating
-points by Gear's method. The first run read 1.20079 V at slow_cold and an amplifier's share
-of 82.4 and 74.9 dB at tt and slow_cold. Every other figure of this table printed the same
-in both runs.
+| Trim spare, worst of 16 mismatch samples (%) | 1 | 6.58 | 6.00 | 6.17 | trimrange |
+| Model against transistors, -40 to 125 °C (mV) | 1.5 | 0.49 | 0.56 | 0.54 | model |
 
 Every binding row and both locked stretch rows are met at every corner. The project's own
-stretch row on supply current, 10 µA at tt, reads 10.33 µA and stands on signoff/pending.
+stretch row on supply current, 10 µA at tt, reads 10.37 µA and stands on signoff/pending.
 
-The macro is also judged at two skew corners and on a moving supply. signoff/ostrimref_skew.toml
-adds fs_cold (fs, -40 °C, 5.5 V, low passives) and sf_hot (sf, 125 °C, 2.5 V, high passives),
-and signoff/ostrimref.toml carries the same project rows at the three locked corners:
+The macro is also judged at three skew corners and on a moving supply.
+signoff/ostrimref_skew.toml adds fs_cold (fs, -40 °C, 5.5 V, low passives), sf_cold (sf,
+-40 °C, 2.5 V, low passives, where the core has a low-current state that the start-up leg
+must leave) and sf_hot (sf, 125 °C, 2.5 V, high passives), and signoff/ostrimref.toml
+carries the same project rows at the three locked corners:
 
-| Row | Limit | tt | slow_cold | fast_hot | fs_cold | sf_hot |
-|---|---|---|---|---|---|---|
-| Start-up at 2.5 / 3.6 / 5.5 V (µs) | 200 | 77.9 / 65.0 / 59.7 | 101.6 / 78.2 / 68.2 | 61.7 / 54.2 / 50.4 | 78.1 / 63.7 / 56.9 | 93.0 / 83.6 / 78.2 |
-| Start-up peak over final, worst supply (%) | 5 | 0 | 0.31 | 0 | 3.05 | 0 |
-| 1 V step in 1 µs, worst excursion (%) | 2 | 0.90 | 1.39 | 0.63 | 1.29 | 0.79 |
-| 3 V swing in 10 µs, excursion (%) | 2 | 0.73 | 0.97 | 0.58 | 0.93 | 0.65 |
-| Distance from the settled value 50 µs after an event (%) | 0.1 | 0.019 | 0.045 | 0.007 | 0.008 | 0.045 |
-| Brown-out peak over final, dip to 1.5 / 2.0 V (%) | 5 | 0.00 / 0.31 | 0.00 / 0.52 | 0.00 / 1.09 | 2.14 / 2.40 | 0.00 / 0.10 |
-| Brown-out recovery to 1%, dip to 1.5 / 2.0 V (µs) | 50 | 26.2 / 22.3 | 35.0 / 38.5 | 21.9 / 0.1 | 32.4 / 31.5 | 39.3 / 15.2 |
-| Supply current at code 63, 2.5 / 3.6 / 5.5 V (µA) | 16 | 10.00 / 10.33 / 10.91 | 6.95 / 7.23 / 7.78 | 14.59 / 14.97 / 15.61 | 8.83 / 9.16 / 9.86 | 11.01 / 11.31 / 11.81 |
-| Phase margin, worse of codes 0 and 63 (°) | 55 | 80.2 | 70.2 | 82.7 | 70.6 | 85.6 |
+| Row | Limit | tt | slow_cold | fast_hot | fs_cold | sf_cold | sf_hot |
+|---|---|---|---|---|---|---|---|
+| Start-up at 2.5 / 3.6 / 5.5 V (µs) | 200 | 68.4 / 61.9 / 58.2 | 84.6 / 72.7 / 65.3 | 55.7 / 50.8 / 48.3 | 67.0 / 60.1 / 54.7 | 66.1 / 48.5 / 44.8 | 84.5 / 78.5 / 76.1 |
+| Start-up peak over final, worst supply (%) | 5 | 0 | 0.24 | 0 | 3.05 | 0 | 0 |
+| 1 V step in 1 µs, worst excursion (%) | 2 | 0.90 | 1.39 | 0.63 | 1.29 | 1.02 | 0.79 |
+| 3 V swing in 10 µs, excursion (%) | 2 | 0.73 | 0.97 | 0.59 | 0.94 | 0.73 | 0.65 |
+| Distance from the settled value 50 µs after an event (%) | 0.1 | 0.019 | 0.045 | 0.007 | 0.008 | 0.005 | 0.046 |
+| Brown-out peak over final, dip to 1.5 / 2.0 V (%) | 5 | 0.00 / 0.31 | 0.00 / 0.52 | 0.00 / 1.09 | 2.14 / 2.40 | 0.22 / 2.26 | 0.00 / 0.10 |
+| Brown-out recovery to 1%, dip to 1.5 / 2.0 V (µs) | 50 | 26.2 / 22.3 | 35.1 / 38.5 | 21.9 / 0.1 | 32.4 / 31.5 | 19.5 / 22.0 | 39.3 / 15.2 |
+| Supply current at code 63, 2.5 / 3.6 / 5.5 V (µA) | 16 | 10.04 / 10.37 / 10.95 | 6.98 / 7.25 / 7.81 | 14.66 / 15.04 / 15.69 | 8.85 / 9.19 / 9.89 | 9.65 / 10.02 / 10.68 | 11.06 / 11.36 / 11.87 |
+| Phase margin, worse of codes 0 and 63 (°) | 55 | 80.2 | 70.2 | 82.7 | 70.6 | 68.4 | 85.6 |
 
-Every row is met at all five corners. The 1 V step at slow_cold, 1.39% against 2%, has the
+Every row is met at all six corners. The 1 V step at slow_cold, 1.39% against 2%, has the
 least to spare. doc/datasheet.md gives the hold's trip points and margin, and
 doc/design_notes.rst the attempts that led to this output stage.
 
@@ -111,9 +105,9 @@ commit it ran at:
 | Record | Target | What it holds |
 |---|---|---|
 | doc/hold_margin.txt | `make hold-margin` | the output hold over 100 fixed-seed mismatch samples each at fs_cold 5.5 V and slow_cold 2.5 V: release after a 10 µs ramp, assertion on a slow dip, both trip points and the bias units' margin over the keeper (`make hold-margin HOLD_SAMPLES=100`; the default is 200) |
-| doc/crossings.txt | `make crossings` | trim range, loop, start-up and line at process, passive, temperature and supply crossings, with sf and fs at -40 and 125 °C with 2.5 and 5.5 V, and 16 mismatch samples of the trim spare at sf and fs |
+| doc/crossings.txt | `make crossings` | trim range, loop, start-up and line at process, passive, temperature and supply crossings, with sf and fs at -40 and 125 °C with 2.5 and 5.5 V, 16 mismatch samples of the trim spare at sf and fs, and 16 mismatch samples of the start-up at sf, -40 °C, 2.5 V |
 | doc/mismatch.txt | `make mismatch` | 200 fixed-seed samples at tt: untrimmed VREF, trim range and spare, with mean, sigma and worst |
-| doc/startup_sweep.txt | `make startup-sweep` | start-up on 10 µs, 1 ms and 10 ms ramps, after dips to 1.0 and 1.8 V and after VCORE is pulled low, at the five corners, the slow ramps handed over by .ic across the start |
+| doc/startup_sweep.txt | `make startup-sweep` | start-up on 10 µs, 1 ms and 10 ms ramps, after dips to 1.0 and 1.8 V and after VCORE is pulled low, at the six corners, the slow ramps handed over by .ic across the start |
 | doc/tempco_split.txt | `make tempco-split` | untrimmed tempco with the MOS and resistor corners taken apart, at 3.6 and 5.5 V, on the previous amplifier (not re-run) |
 | doc/psrr_sweep.txt | `make psrr-sweep` | PSRR after trim from 10 Hz to 10 MHz at tt |
 | doc/operating_point.txt | `make operating-point` | VCORE, VTAP, ID, VREF and supply current at each corner, and the substrate current of every MOS above 2 V at 5.5 V |
@@ -124,15 +118,13 @@ commit it ran at:
 
 The hold-margin record holds no miss: every sample released, asserted in the dip and let
 go again, with trip points of 2.07 to 2.23 V falling and 2.21 to 2.35 V rising and the four
-bias units at least 6.3 times the keeper (fs_cold). The crossings hold two misses, both the
-line bench at sf, -40 °C, where the core starts in about 100 µs and the started part still
-moves 0.67 mV in the bench's late window; their worst trim spare is 2.70% (sf with high
-resistors, seed 3). The start-up sweep holds 32 misses in 160 phases. On 10 ms ramps VREF
-peaks 16.3% to 16.5% over final at fs_cold and 9.9% at slow_cold, because the hold lets go
-near 2.2 V while the core still runs at a few percent of its current and the core then jumps
-to full current at 2.31 to 2.35 V. The other misses are slow tails after VCORE is pulled low
-and at the end of the 1 ms ramp to 2.5 V at slow_cold. The 10 µs and 1 ms ramps and the dips
-do not overshoot, and the longest start-up is 100.8 µs. All 200 samples of the mismatch
+bias units at least 6.3 times the keeper (fs_cold). The crossings hold no miss. Their worst
+trim spare is 2.41% (sf with high resistors, seed 16), and at sf, -40 °C, 2.5 V the part
+starts in 65 µs with low passives, in 76 µs with typical ones, and in 73 to 81 µs in each
+of the 16 mismatch samples. The start-up sweep holds 22 misses in 192 phases, every one a
+slow tail of VREF with VCORE settled: after VCORE is pulled low at tt, slow_cold, sf_cold
+and sf_hot, and at the end of the 1 ms ramp to 2.5 V at sf_cold. VREF peaks at most 3.4%
+over final (sf_cold, 10 ms ramp), and the longest start-up is 84.2 µs. All 200 samples of the mismatch
 record start, with the untrimmed VREF spread at 0.59% (one sigma) and the worst spare 6.18%.
 All 10,000 model dies of the trim yield land within ±0.4% (worst -0.247%, ff with high
 resistors). signoff/pending lists these misses.
@@ -148,7 +140,7 @@ doc/datasheet.md gathers the figures after trim, every curve (with VREF against 
 the trim transfer) and the output noise estimate of doc/noise.txt.
 
 doc/design_review.rst holds the project's table of the review findings (DR1 to DR9, RV1 to
-RV13, RP1 to RP5, RQ1 to RQ5) with the run that covers each, and doc/design_notes.rst the design failures
+RV14, RP1 to RP5, RQ1 to RQ5) with the run that covers each, and doc/design_notes.rst the design failures
 met along the way.
 
 ## Pins
@@ -220,14 +212,14 @@ mirror-symmetric and the two outer rows are equal, so Rtop, the fixed Rbot and e
 have their centroid at the centre of the array, and a linear gradient leaves G unchanged at
 every code. The six switches sit in a row at the VSS end, inside a p+ ring to VSS.
 
-Each drawn leaf has its own configuration of kind analog, run at commit bdf5d8a; both end in
-SIGNOFF PASS:
+Each drawn leaf has its own configuration of kind analog, run at commit f9665d5 for the core
+and bdf5d8a for the ladder; both end in SIGNOFF PASS:
 
 | Item | Core (`signoff run signoff/ostrimref_core.toml`) | Ladder (`signoff run signoff/ostrimref_ladder.toml`) |
 |---|---|---|
 | Size (area_um2) | 130.9 × 266.3 µm, 34,870 µm² | 124.4 × 122.6 µm, 15,253 µm² |
 | DRC, KLayout deck and Magic | no violation | no violation |
-| LVS | match with the 492-device schematic, dummies dropped, 6 ports | match with the 157-device schematic, dummies dropped, 9 ports |
+| LVS | match with the 492-device schematic, dummies dropped, 8 ports | match with the 157-device schematic, dummies dropped, 9 ports |
 | Wiring capacitance (wiring_fF) | 1,274 fF in all; 61.8 fF on pgate, 55.6 fF on pcas, 30.2 fF on vcore, 6.1 fF on vtap | 627 fF in all; 13.2 fF on fb, 30 to 47 fF on each tap |
 | Block row | VCORE at 27 °C and 3.6 V in 1.033 to 1.188 V: 1.1051 V at tt, 1.1117 V at slow_cold, 1.1001 V at fast_hot | G against the law at codes 0 and 63 within ±0.1%: +0.0006% at tt, +0.0023% at slow_cold, −0.011% at fast_hot |
 | Planted fault | | a missing via on the tap-3 bus (tests/faults/ladder_missing_via.patch), caught by LVS |

@@ -5,8 +5,10 @@ that runs straight from a battery cell. It uses only the 5 V g5v0d10v5 MOS, res_
 resistors and MIM capacitors. A weak-inversion peaking current mirror makes a core voltage
 near 1.105 V with zero tempco close to 27 °C. A unit-matched tap takes 331/400 of it, and a
 two-stage Miller amplifier scales the tap to 1.2 V through a feedback divider whose bottom leg
-holds a 6-bit binary trim ladder. The trim is set once, at 27 °C and 3.6 V. The macro has no
-clock and no logic, and each TRIM pin drives its ladder switch directly.
+holds a 6-bit binary trim ladder. The trim is set once, at 27 °C and 3.6 V. A start-up leg
+kicks the core out of its zero-current state and lets go once a detector reads the core's
+current, as ID·R, above about half its running value. The macro has no clock and no logic,
+and each TRIM pin drives its ladder switch directly.
 
 ## Pins
 
@@ -49,50 +51,42 @@ these runs:
 
 | Run | Command | Commit | What is simulated |
 |---|---|---|---|
-| A | `signoff sim -j 5 signoff/ostrimref.toml accuracy tempco line psrr current startup loop supply_events brownout trimrange model` | fe36e2e | extracted core and ladder, schematic amplifier and start-up leg |
-| A2 | `signoff sim -j 3 signoff/ostrimref_skew.toml startup supply_events brownout current loop` | fe36e2e | as run A, at fs_cold and sf_hot |
+| A | `signoff sim -j 4 signoff/ostrimref.toml accuracy tempco line psrr current startup loop supply_events brownout trimrange model` | f9665d5 | extracted core and ladder, schematic amplifier and start-up leg, and the Verilog-A model fitted from the same blocks |
+| A2 | `signoff sim -j 8 signoff/ostrimref_skew.toml startup supply_events brownout current loop` | f9665d5 | as run A, at fs_cold, sf_cold and sf_hot |
 | C | `make datasheet-plots` | 72c167d | schematic |
+| C2 | `python3 scripts/plot_startup.py` (part of `make plots`) | f9665d5 | schematic |
 | D | `make noise` | 6cac83f | schematic |
-| E | `signoff sim -j 4 signoff/ostrimref.toml tempco line psrr loop trimrange model` | fdf2b39 | as run A for the transistors, and the Verilog-A model fitted from the same blocks |
 | H | `make hold-margin HOLD_SAMPLES=100` | fe36e2e | schematic, 100 mismatch samples a corner |
-| F | `make test` (.ci/run on a clean clone, empty HOME) | 6a4934a | as run A; the started part is read from 250 to 300 µs in place of 150 to 200 µs |
-
-Run A's model bench failed, because its operating points still used nodesets and landed on
-the held state. Commits 9e74654 to fdf2b39 changed only how the benches take their operating
-points, and run E repeated every bench that rests on one. Its tempco, line, PSRR, loop and
-trim-range figures agree with run A's to the digits of the tables, and the model row comes
-from it. Run F, the sign-off run, printed every figure of the table below as runs A and E
-did, except VREF after trim at slow_cold, 1.20082 V against 1.20079 V, where the later
-window lets the started part settle further.
 
 | Parameter | Condition | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| VREF after trim (V) | 27 °C, 3.6 V | 1.1952 to 1.2048 | 1.20019 (code 42) | 1.20082 (code 40) | 1.20163 (code 44) | A, F |
+| VREF after trim (V) | 27 °C, 3.6 V | 1.1952 to 1.2048 | 1.20019 (code 42) | 1.20082 (code 40) | 1.20163 (code 44) | A |
 | VREF before trim, code 41 (V) | 27 °C, 3.6 V | | 1.1968 | 1.2041 | 1.1912 | A |
-| Trim spare, worst of 16 mismatch samples (%) | 27 °C, 3.6 V | at least 1 | 6.87 | 6.42 | 6.41 | A |
+| Trim spare, worst of 16 mismatch samples (%) | 27 °C, 3.6 V | at least 1 | 6.58 | 6.00 | 6.17 | A |
 | Tempco, box method (ppm/°C) | -40 to 125 °C | at most 200 (stretch 100) | 18.9 | 7.0 | 53.7 | A |
 | Line regulation (mV/V) | 2.5 to 5.5 V | at most 8 | 0.19 | 0.31 | 0.10 | A |
-| PSRR at 10 kHz (dB) | 10 pF load | at least 30 (stretch 40) | 52.7 | 46.0 | 55.8 | A |
-| Supply current at code 63 (µA) | corner's own supply | at most 16 (stretch 10 at tt) | 10.33 | 6.95 | 15.61 | A |
-| Start-up time (µs) | 10 µs ramp to 2.5 V, to within 1% | at most 200 | 77.9 | 101.6 | 61.7 | A |
-| Start-up time (µs) | 10 µs ramp to 3.6 V and to 5.5 V | at most 200 | 65.0 and 59.7 | 78.2 and 68.2 | 54.2 and 50.4 | A |
-| Start-up overshoot (%) | ramps to 2.5, 3.6 and 5.5 V | at most 5 | 0 | 0.31 | 0 | A |
+| PSRR at 10 kHz (dB) | 10 pF load | at least 30 (stretch 40) | 52.6 | 46.0 | 55.7 | A |
+| Supply current at code 63 (µA) | corner's own supply | at most 16 (stretch 10 at tt) | 10.37 | 6.98 | 15.69 | A |
+| Start-up time (µs) | 10 µs ramp to 2.5 V, to within 1% | at most 200 | 68.4 | 84.6 | 55.7 | A |
+| Start-up time (µs) | 10 µs ramp to 3.6 V and to 5.5 V | at most 200 | 61.9 and 58.2 | 72.7 and 65.3 | 50.8 and 48.3 | A |
+| Start-up overshoot (%) | ramps to 2.5, 3.6 and 5.5 V | at most 5 | 0 | 0.24 | 0 | A |
 | Phase margin (°) | 10 pF, worse of codes 0 and 63 | at least 55 | 80.2 | 70.2 | 82.7 | A |
 | Gain margin (dB) | 10 pF, worse of codes 0 and 63 | | 14.7 | 16.0 | 13.5 | A |
 | Loop unity-gain frequency (MHz) | 10 pF, code 63 | | 0.12 | 0.08 | 0.17 | A |
-| Model against transistors (mV) | -40 to 125 °C, codes trimmed, 0 and 63 | at most 1.5 | 0.49 | 0.57 | 0.54 | E |
+| Model against transistors (mV) | -40 to 125 °C, codes trimmed, 0 and 63 | at most 1.5 | 0.49 | 0.56 | 0.54 | A |
 
 Every binding row and both locked stretch rows are met at every corner. The 10 µA stretch row
-on supply current at tt reads 10.33 µA and is not met. At fast_hot the macro draws 15.61 µA
+on supply current at tt reads 10.37 µA and is not met. At fast_hot the macro draws 15.69 µA
 at code 63 and 5.5 V, where the ladder current is largest.
 
 The schematic records beyond the three corners give:
 
 | Figure | Value | Record |
 |---|---|---|
-| Trim spare at process, resistor, temperature and supply crossings, with 16 samples at sf and fs | worst 2.70% (sf, high resistors, seed 3); two misses, the line bench at sf, -40 °C, where the core starts in about 100 µs | doc/crossings.txt, `make crossings`, spice/ at 97e5f00 |
+| Trim spare at process, resistor, temperature and supply crossings, with 16 samples at sf and fs | worst 2.41% (sf, high resistors, seed 16); no miss | doc/crossings.txt, `make crossings`, spice/ at f9665d5 |
+| Start-up at sf, -40 °C, 2.5 V, low and typical passives, and 16 mismatch samples with typical passives | 65 µs and 76 µs; 73 to 81 µs over the samples | doc/crossings.txt, `make crossings`, spice/ at f9665d5 |
 | Untrimmed VREF over 200 mismatch samples at tt | sigma 0.592%, worst spare 6.18% (seed 54) | doc/mismatch.txt, `make mismatch`, spice/ at 71a3a2e |
-| Start-up on 10 µs, 1 ms and 10 ms ramps, after supply dips and after VCORE is pulled low, at five corners | longest 100.8 µs; 32 misses in 160 phases, among them a peak of 16.5% over final on 10 ms ramps at fs_cold and 9.9% at slow_cold | doc/startup_sweep.txt, `make startup-sweep`, spice/ at 97e5f00 |
+| Start-up on 10 µs, 1 ms and 10 ms ramps, after supply dips and after VCORE is pulled low, at six corners | longest 84.2 µs, peak at most 3.4% over final (sf_cold, 10 ms ramp); 22 misses in 192 phases, all slow tails of VREF with VCORE settled | doc/startup_sweep.txt, `make startup-sweep`, spice/ at f9665d5 |
 
 ## Behavioural model
 
@@ -110,24 +104,23 @@ from an internal node and ddt. A TRIM pin counts as high above half the supply.
 ostrimref/model_fit.py fits the coefficients at one corner from three runs of the blocks,
 never from the whole macro's VREF: the core alone over temperature and supply, the
 amplifier with its ladder fed with VTAP from a source through the tap's own resistance, and
-the ladder alone at ten codes. The model bench (benches/model.py, run E) then trims the
+the ladder alone at ten codes. The model bench (benches/model.py, run A) then trims the
 transistors once with the production code pick and compares the model with them at that
 code and at codes 0 and 63, from −40 to 125 °C, at the corner's supply and at 3.6 V:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Largest difference, model minus transistors (mV), limit 1.5 | 0.49 | 0.57 | 0.54 |
-| at the corner's supply / at 3.6 V (mV) | 0.49 / 0.49 | 0.57 / 0.43 | 0.49 / 0.54 |
+| Largest difference, model minus transistors (mV), limit 1.5 | 0.49 | 0.56 | 0.54 |
+| at the corner's supply / at 3.6 V (mV) | 0.49 / 0.49 | 0.56 / 0.43 | 0.49 / 0.54 |
 | Trim code of the transistors / of the model's own pick | 42 / 42 | 40 / 40 | 44 / 44 |
 | Model's tempco after its own trim (ppm/°C) | 20.3 | 7.3 | 55.1 |
 | Model's PSRR at 10 kHz (dB) | 54.2 | 60.5 | 67.6 |
 | VCORE fit, rms residual (mV) | 0.19 | 0.19 | 0.19 |
 
-The model's PSRR at 10 kHz reads 1.5 to 14.4 dB above the transistors' (52.7, 46.0 and
-55.8 dB in run A), so it is optimistic on supply ripple: use the transistor figures of the
-table above for a ripple budget. The model is fitted per corner; the coefficients that run E
-fitted are printed in each corner's command.log under
-build/signoff/ostrimref.sim.tempco+line+psrr+loop+trimrange+model/spec/model/CORNER.
+The model's PSRR at 10 kHz reads 1.6 to 14.5 dB above the transistors' (52.6, 46.0 and
+55.7 dB in run A), so it is optimistic on supply ripple: use the transistor figures of the
+table above for a ripple budget. The model is fitted per corner; the model bench prints the
+coefficients that it fitted in each corner's command.log.
 
 ## Output noise
 
@@ -151,19 +144,20 @@ doc/noise.txt holds the run's checks and the spectrum.
 
 These rows come from benches/supply_events.sp, benches/brownout.sp, benches/current.sp,
 benches/startup.sp and benches/loop.sp in runs A and A2. Run A2 adds fs_cold (fs, -40 °C,
-5.5 V, low passives) and sf_hot (sf, 125 °C, 2.5 V, high passives) to the three locked corners.
+5.5 V, low passives), sf_cold (sf, -40 °C, 2.5 V, low passives) and sf_hot (sf, 125 °C,
+2.5 V, high passives) to the three locked corners.
 
-| Figure | Limit | tt | slow_cold | fast_hot | fs_cold | sf_hot |
-|---|---|---|---|---|---|---|
-| Start-up at 2.5 / 3.6 / 5.5 V (µs) | 200 | 77.9 / 65.0 / 59.7 | 101.6 / 78.2 / 68.2 | 61.7 / 54.2 / 50.4 | 78.1 / 63.7 / 56.9 | 93.0 / 83.6 / 78.2 |
-| Start-up peak over final, worst supply (%) | 5 | 0 | 0.31 | 0 | 3.05 | 0 |
-| 1 V step in 1 µs, worst excursion (%) | 2 | 0.90 | 1.39 | 0.63 | 1.29 | 0.79 |
-| 3 V swing in 10 µs, excursion (%) | 2 | 0.73 | 0.97 | 0.58 | 0.93 | 0.65 |
-| Distance from the settled value 50 µs after an event (%) | 0.1 | 0.019 | 0.045 | 0.007 | 0.008 | 0.045 |
-| Brown-out peak over final, dip to 1.5 / 2.0 V (%) | 5 | 0.00 / 0.31 | 0.00 / 0.52 | 0.00 / 1.09 | 2.14 / 2.40 | 0.00 / 0.10 |
-| Brown-out recovery to 1%, dip to 1.5 / 2.0 V (µs) | 50 | 26.2 / 22.3 | 35.0 / 38.5 | 21.9 / 0.1 | 32.4 / 31.5 | 39.3 / 15.2 |
-| Phase margin, worse of codes 0 and 63 (°) | 55 | 80.2 | 70.2 | 82.7 | 70.6 | 85.6 |
-| Gain margin, worse of codes 0 and 63 (dB) | | 14.7 | 16.0 | 13.5 | 13.6 | 15.7 |
+| Figure | Limit | tt | slow_cold | fast_hot | fs_cold | sf_cold | sf_hot |
+|---|---|---|---|---|---|---|---|
+| Start-up at 2.5 / 3.6 / 5.5 V (µs) | 200 | 68.4 / 61.9 / 58.2 | 84.6 / 72.7 / 65.3 | 55.7 / 50.8 / 48.3 | 67.0 / 60.1 / 54.7 | 66.1 / 48.5 / 44.8 | 84.5 / 78.5 / 76.1 |
+| Start-up peak over final, worst supply (%) | 5 | 0 | 0.24 | 0 | 3.05 | 0 | 0 |
+| 1 V step in 1 µs, worst excursion (%) | 2 | 0.90 | 1.39 | 0.63 | 1.29 | 1.02 | 0.79 |
+| 3 V swing in 10 µs, excursion (%) | 2 | 0.73 | 0.97 | 0.59 | 0.94 | 0.73 | 0.65 |
+| Distance from the settled value 50 µs after an event (%) | 0.1 | 0.019 | 0.045 | 0.007 | 0.008 | 0.005 | 0.046 |
+| Brown-out peak over final, dip to 1.5 / 2.0 V (%) | 5 | 0.00 / 0.31 | 0.00 / 0.52 | 0.00 / 1.09 | 2.14 / 2.40 | 0.22 / 2.26 | 0.00 / 0.10 |
+| Brown-out recovery to 1%, dip to 1.5 / 2.0 V (µs) | 50 | 26.2 / 22.3 | 35.1 / 38.5 | 21.9 / 0.1 | 32.4 / 31.5 | 19.5 / 22.0 | 39.3 / 15.2 |
+| Phase margin, worse of codes 0 and 63 (°) | 55 | 80.2 | 70.2 | 82.7 | 70.6 | 68.4 | 85.6 |
+| Gain margin, worse of codes 0 and 63 (dB) | | 14.7 | 16.0 | 13.5 | 13.6 | 14.7 | 15.7 |
 
 The steps are 1 V in 1 µs up and down between 2.5 and 3.5, 3.5 and 4.5, and 4.5 and 5.5 V,
 and 3 V in 10 µs both ways between 2.5 and 5.5 V. The excursion is taken against VREF before
@@ -182,11 +176,12 @@ Supply current at code 63, read from the end of a transient (µA):
 
 | Corner | 2.5 V | 3.6 V | 5.5 V |
 |---|---|---|---|
-| tt | 10.00 | 10.33 | 10.91 |
-| slow_cold | 6.95 | 7.23 | 7.78 |
-| fast_hot | 14.59 | 14.97 | 15.61 |
-| fs_cold | 8.83 | 9.16 | 9.86 |
-| sf_hot | 11.01 | 11.31 | 11.81 |
+| tt | 10.04 | 10.37 | 10.95 |
+| slow_cold | 6.98 | 7.25 | 7.81 |
+| fast_hot | 14.66 | 15.04 | 15.69 |
+| fs_cold | 8.85 | 9.19 | 9.89 |
+| sf_cold | 9.65 | 10.02 | 10.68 |
+| sf_hot | 11.06 | 11.36 | 11.87 |
 
 The limit is 16 µA at every corner and supply. fast_hot binds, because the amplifier's bias
 is PTAT and the ladder's current is set by the resistor corner.
@@ -211,16 +206,16 @@ include the lockout's delay. Once released at 5.5 V, the lockout and the hold dr
 sense and its three comparator copies (an operating-point probe of the schematic at code 63
 at the five corners, whose deck was not kept).
 
-On slow supply ramps the hold can let go before the core reaches its full current. On 10 ms
-ramps at fs_cold and slow_cold, VREF then peaks 16.5% and 9.9% over final as the core jumps
-to full current near 2.3 V (doc/startup_sweep.txt). Ramps of 1 ms and faster do not
-overshoot. Until this is reworked, a supply that ramps more slowly than about 1 V/ms through
-2.2 to 2.4 V should keep VREF's users waiting until VDD has passed 2.5 V.
+The lockout's release asks only that four bias units outrun the keeper, which a small part of
+the core's current does. On slow ramps the start-up leg kicks until ID·R passes about half
+its running value, so the core does not wait in its low-current state: on 10 ms ramps at
+fs_cold, slow_cold and sf_cold it reaches full current at 2.07 to 2.17 V, and VREF peaks at
+most 3.4% over final (doc/startup_sweep.txt and its coarse survey).
 
 ## Curves
 
-All curves come from run C on the schematic. The title of each plot names the script that
-draws it.
+The curves come from run C on the schematic, and the start-up curve from run C2. The title
+of each plot names the script that draws it.
 
 VREF after trim against temperature at the three corners, each at its own supply. The box
 tempco is 19.5 ppm/°C at tt, 6.7 at slow_cold and 54.4 at fast_hot. At fast_hot the low
@@ -246,12 +241,12 @@ PSRR against frequency at tt after trim (code 42), with a 10 pF load. It is 83.7
 
 ![PSRR against frequency](psrr.png)
 
-Start-up from 10 µs supply ramps at tt, at the untrimmed code 41. VREF settles within 1% at
-76.1, 64.2 and 59.1 µs at 2.5, 3.6 and 5.5 V, without overshoot. The start is not monotonic:
-about 8 to 26 µs after the ramp VREF rises to about 0.45 V for 3 µs and falls back to 0 V
-before it rises to its final value, and VCORE swings up to 1.28 V during the ramp to 5.5 V.
-Both happen below the final value and within the start-up time (design notes, Open
-observations).
+Start-up from 10 µs supply ramps at tt, at the untrimmed code 41 (run C2). VREF settles
+within 1% at 67.5, 61.3 and 57.7 µs at 2.5, 3.6 and 5.5 V, without overshoot. The start is
+not monotonic: about 5 to 17 µs after the ramp VREF rises to 0.45 to 0.49 V for 3 to 4 µs
+and falls back to 0 V before it rises to its final value, and VCORE swings up to 1.42 V
+during the ramp to 5.5 V. Both happen below the final value and within the start-up time
+(design notes, Open observations).
 
 ![Start-up](startup.png)
 
@@ -270,13 +265,14 @@ within 0.003% of its settled value.
 
 The core and the trim ladder are drawn in Magic from the kit's device generators. The
 amplifier and the start-up leg are not drawn. Both drawn blocks were checked by their own
-sign-off runs at commit bdf5d8a, which end in SIGNOFF PASS.
+sign-off runs, the core at commit f9665d5 and the ladder at commit bdf5d8a, which end in
+SIGNOFF PASS.
 
 | Item | Core | Ladder |
 |---|---|---|
 | Size | 130.9 × 266.3 µm (34,870 µm²) | 124.4 × 122.6 µm (15,253 µm²) |
 | DRC | no violation | no violation |
-| LVS | match, 6 ports | match, 9 ports |
+| LVS | match, 8 ports | match, 9 ports |
 | Wiring capacitance | 1,274 fF, of which 61.8 fF on the mirror gate | 627 fF, of which 13.2 fF on fb |
 | Command | `signoff run signoff/ostrimref_core.toml` | `signoff run signoff/ostrimref_ladder.toml` |
 
@@ -322,13 +318,11 @@ signoff/pending holds what is not met:
 | Item | State |
 |---|---|
 | Planted faults cc_without_rz, hold_switch_removed and hold_sink_one_unit | not caught by any row on this output stage, and kept in the configurations as listed misses |
-| Supply-current stretch row | 10.33 µA at tt, 3.6 V, against 10 µA (a stretch row, which gates nothing) |
-| Slow supply ramps | VREF peaks 16.5% over final on 10 ms ramps at fs_cold and 9.9% at slow_cold (doc/startup_sweep.txt) |
-| Start-up sweep settling | slow tails of 0.1 to 2.8 mV after VCORE is pulled low and at the end of a 1 ms ramp at slow_cold |
-| Crossings | the line bench's started part at sf, -40 °C, 2.5 V still moves 0.67 mV in its late window |
+| Supply-current stretch row | 10.37 µA at tt, 3.6 V, against 10 µA (a stretch row, which gates nothing) |
+| Start-up sweep settling | slow tails of 0.1 to 1.7 mV after VCORE is pulled low, and of 0.2 mV at the end of a 1 ms ramp at sf_cold |
 | Part not built | the core's metal ground return, which comes with the top cell |
 
-Every binding row and both locked stretch rows are met at every corner in runs A and E, and
-every project row at all five corners in runs A and A2. The amplifier and the start-up leg
+Every binding row and both locked stretch rows are met at every corner in run A, and every
+project row at all six corners in runs A and A2. The amplifier and the start-up leg
 are not drawn, so signoff labels the rows "met on the schematic": their figures count the
 extracted core and ladder but no wiring of the amplifier or of the start-up leg.
