@@ -62,6 +62,8 @@ CROSSINGS = (
     Crossing("fs_hot_5v5", "fs", "typ", 125, 5.5, "fs, hot, highest supply"),
 )
 
+NAME_WIDTH = max(len(crossing.name) for crossing in CROSSINGS)
+
 # figure, the row that holds it, and whether the figure must stay above (min) or below (max)
 FIGURES = {
     "trimrange": (("spare_pct", "trim_spare"),),
@@ -173,7 +175,7 @@ def main() -> int:
     elapsed = clock.monotonic() - started
 
     misses, lines = [], []
-    table = (f"{'crossing':12} {'process':7} {'res':4} {'temp':>5} {'VDD':>4} "
+    table = (f"{'crossing':{NAME_WIDTH}} {'process':7} {'res':4} {'temp':>5} {'VDD':>4} "
              f"{'untrimmed':>9} {'code 0':>7} {'code 63':>7} {'spare %':>7} {'PM deg':>6} "
              f"{'start us':>8} {'over %':>6} {'line mV/V':>9} {'code':>4}")
     lines += [table, "-" * len(table)]
@@ -195,7 +197,7 @@ def main() -> int:
         trim, loop = found["trimrange"], found["loop"]
         start, line = found["startup"], found["line"]
         lines.append(
-            f"{crossing.name:12} {crossing.process:7} {crossing.passives:4} "
+            f"{crossing.name:{NAME_WIDTH}} {crossing.process:7} {crossing.passives:4} "
             f"{crossing.temp:5g} {crossing.vdd:4g} {cell(trim.get('vref_untrimmed_v'), 4):>9} "
             f"{cell(trim.get('vref_code0_v'), 4):>7} {cell(trim.get('vref_code63_v'), 4):>7} "
             f"{cell(trim.get('spare_pct'), 2):>7} {cell(loop.get('pm_deg'), 1):>6} "
@@ -219,7 +221,7 @@ def main() -> int:
             misses.append(f"{crossing.name}, trimrange: {below} of {len(samples)} samples keep "
                           f"less than {rows['trim_spare'][0]:g}% spare, the worst "
                           f"{figures.lowest[1]:.2f}% (seed {figures.lowest[0]})")
-        spare_lines.append(f"{crossing.name:12} {len(samples):7d} {figures.mean:8.2f} "
+        spare_lines.append(f"{crossing.name:{NAME_WIDTH}} {len(samples):7d} {figures.mean:8.2f} "
                            f"{figures.sigma:8.2f} {figures.lowest[1]:8.2f} {figures.lowest[0]:>5}")
 
     start_lines = []
@@ -260,7 +262,8 @@ def main() -> int:
         "Trim spare with mismatch",
         "------------------------",
         "",
-        f"{'crossing':12} {'samples':>7} {'mean %':>8} {'sigma %':>8} {'worst %':>8} {'seed':>5}",
+        f"{'crossing':{NAME_WIDTH}} {'samples':>7} {'mean %':>8} {'sigma %':>8} "
+        f"{'worst %':>8} {'seed':>5}",
         *spare_lines,
         "",
         f"Start-up with mismatch at {STARTUP_CROSSING}",
