@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Write doc/startup_sweep.txt: start-up of the whole macro on supply ramps, after supply dips
-and after VCORE is pulled low, at the five corners, each at two maximum steps."""
+and after VCORE is pulled low, at the six corners, each at two maximum steps."""
 
 import resource
 import sys
