@@ -51,7 +51,8 @@ That run was not repeated for this design. The sign-off run of `make test` (.ci/
 its extracted figures to build/signoff/ostrimref/spec/values.csv.
 
 The benches that report a row after trim first trim the part at 27 °C and 3.6 V with the
-code pick of ostrimref/trim.py. The accuracy and trim-range rows are taken at 27 °C and
+code pick of ostrimref/trim.py. The start-up, supply-step and brown-out rows run at code 41,
+the supply current at code 63 and the loop at codes 0 and 63. The accuracy and trim-range rows are taken at 27 °C and
 3.6 V at each corner's process, the start-up rows at the supplies they name, and the others
 at the corner's own supply and temperature (slow_cold -40 °C and 2.5 V, tt 27 °C and 3.6 V,
 fast_hot 125 °C and 5.5 V).
@@ -192,6 +193,12 @@ the whole macro's VREF. The model bench (benches/model.py) trims the transistors
 the production code pick and compares the model with them at that code and at codes 0 and 63,
 from -40 to 125 °C, at the corner's supply and at 3.6 V. It prints the model's own code,
 tempco and PSRR beside the row without gating on them. doc/datasheet.md gives the figures.
+
+The parameter defaults in model/ostrimref.va are placeholders and not a fit, so without a
+corner's card the model has no temperature or supply term. The model bench prints each
+corner's fitted card (a .model line) in its log: after `make layout model`, `signoff sim
+signoff/ostrimref.toml model --corner tt` writes the tt card to
+build/signoff/ostrimref.sim.model/spec/model/tt/command.log.
 
 ## Layout
 

@@ -34,9 +34,12 @@ and the gate of a W/L 10/1 nfet_g5v0d10v5.
 
 ## Electrical characteristics
 
-Apart from the untrimmed VREF and the trim spare, every figure below is taken after the part
-was trimmed at 27 °C and 3.6 V with the production code pick. The three corners of the
-specification are:
+VREF after trim, the tempco, the line regulation, the PSRR and the model's agreement are
+taken after the part was trimmed at 27 °C and 3.6 V with the production code pick. The
+start-up, supply-step and brown-out figures are taken at code 41, the supply current at code
+63, and the phase margin, gain margin and unity-gain frequency at codes 0 and 63. The
+untrimmed VREF is read at code 41 and the trim spare from codes 0 and 63. The three corners
+of the specification are:
 
 | Corner | Process | Resistors and capacitors | Temperature | VDD |
 |---|---|---|---|---|
@@ -119,8 +122,17 @@ code and at codes 0 and 63, from −40 to 125 °C, at the corner's supply and at
 
 The model's PSRR at 10 kHz reads 1.6 to 14.5 dB above the transistors' (52.6, 46.0 and
 55.7 dB in run A), so it is optimistic on supply ripple: use the transistor figures of the
-table above for a ripple budget. The model is fitted per corner; the model bench prints the
-coefficients that it fitted in each corner's command.log.
+table above for a ripple budget.
+
+The parameter defaults in model/ostrimref.va are placeholders and not a fit, so without a
+corner's card the model has no temperature or supply term. The model bench prints each
+corner's fitted card (a .model line) in its log. For the tt card, for example:
+
+    make layout model
+    signoff sim signoff/ostrimref.toml model --corner tt
+    grep '^\.model' build/signoff/ostrimref.sim.model/spec/model/tt/command.log
+
+The run takes about 8 minutes on one thread.
 
 ## Output noise
 
