@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 SPICE = ROOT / "spice"
 
+
 class RecordError(RuntimeError):
     """A record's input cannot be read or measured."""
 
