@@ -139,7 +139,7 @@ start-up leg from their schematics.
        bdf5d8a) PSRR at 10 kHz is 46.6 dB at tt, 41.8 at slow_cold and 46.8 at fast_hot:
        11.8 dB over the binding row and 1.8 dB over the stretch row at slow_cold. The output
        stage of RV9 replaced that amplifier: its x is referred to VSS, Cg is gone, and PSRR
-       at 10 kHz is now 52.7, 46.0 and 55.8 dB (README, runs at commit fe36e2e).
+       at 10 kHz is now 52.6, 46.0 and 55.7 dB (README, runs at commit f9665d5).
      - psrr bench at every corner on the extracted core; doc/psrr_sweep.txt and
        doc/psrr.png (``make psrr-sweep``, schematic).
    * - RV3
@@ -148,9 +148,9 @@ start-up leg from their schematics.
      - moderate
      - The kick is current-limited (RV7), and a hold keeps VREF at VSS until the core's
        current reaches the amplifier, now the supply lockout of RV8. On 10 µs ramps to 2.5,
-       3.6 and 5.5 V VREF peaks at most 0.31% over its final value at the three corners and
-       3.05% at fs_cold (README, runs at commit fe36e2e). Slow ramps of 10 ms still overshoot
-       at fs_cold and slow_cold (signoff/pending).
+       3.6 and 5.5 V VREF peaks at most 0.24% over its final value at the three corners and
+       3.05% at fs_cold (README, runs at commit f9665d5). On 10 ms ramps it peaks at most
+       3.4% (doc/startup_sweep.txt).
      - startup bench, which prints vref_peak_v and vref_overshoot_pct, and the project's own
        row startup_overshoot (at most 5% at 2.5, 3.6 and 5.5 V) at every corner;
        doc/startup_sweep.txt.

@@ -118,8 +118,8 @@ commit it ran at:
 | doc/trim_yield.txt | `make trim-yield` | 10,000 model dies trimmed by the production procedure, each with its own ladder mismatch and switch resistance, against the ±0.4% accuracy row |
 
 The hold-margin record holds no miss: every sample released, asserted in the dip and let
-go again, with trip points of 2.07 to 2.23 V falling and 2.21 to 2.35 V rising and the four
-bias units at least 6.3 times the keeper (fs_cold). The crossings hold no miss. Their worst
+go again, with trip points of 2.06 to 2.21 V falling and 2.21 to 2.35 V rising and the four
+bias units at least 6.2 times the keeper (fs_cold). The crossings hold no miss. Their worst
 trim spare is 2.41% (sf with high resistors, seed 16), and at sf, -40 °C, 2.5 V the part
 starts in 65 µs with low passives, in 76 µs with typical ones, and in 73 to 81 µs in each
 of the 16 mismatch samples. The start-up sweep holds 22 misses in 192 phases, every one a

@@ -59,7 +59,7 @@ these runs:
 | C | `make datasheet-plots` | 72c167d | schematic |
 | C2 | `python3 scripts/plot_startup.py` (part of `make plots`) | f9665d5 | schematic |
 | D | `make noise` | 6cac83f | schematic |
-| H | `make hold-margin HOLD_SAMPLES=100` | fe36e2e | schematic, 100 mismatch samples a corner |
+| H | `make hold-margin HOLD_SAMPLES=100` | 7defd6c | schematic, 100 mismatch samples a corner |
 
 | Parameter | Condition | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
@@ -206,10 +206,10 @@ a keeper of 24 long PMOS in series. Run H gives, over 100 mismatch samples at ea
 
 | Figure | fs_cold, 5.5 V | slow_cold, 2.5 V |
 |---|---|---|
-| Falling trip point, mean and range (V) | 2.098, 2.072 to 2.146 | 2.177, 2.151 to 2.228 |
-| Rising trip point, mean and range (V) | 2.235, 2.209 to 2.267 | 2.316, 2.291 to 2.351 |
+| Falling trip point, mean and range (V) | 2.097, 2.057 to 2.126 | 2.176, 2.134 to 2.207 |
+| Rising trip point, mean and range (V) | 2.234, 2.208 to 2.264 | 2.316, 2.287 to 2.348 |
 | Hysteresis, mean (V) | 0.137 | 0.139 |
-| Bias units over the keeper, mean and lowest | 6.72, 6.31 | 47.6, 44.8 |
+| Bias units over the keeper, mean and lowest | 6.72, 6.23 | 47.6, 44.1 |
 
 Every sample released after a 10 µs ramp, asserted again in a slow dip below its trip point
 and let go once the supply returned. The trip points are read on a sweep of 2.5 mV/µs and
