@@ -253,8 +253,9 @@ make test       # the unit tests, then signoff run on each configuration in sign
 
 `.ci/run` installs the Python packages of requirements.txt (and make and patch where they are
 missing) and then runs `make test`, which builds both layouts before sign-off. On a clean
-clone with 8 cores it took 40 min at commit 6a4934a, most of it in the whole macro's
-benches and faults. The main
+clone with 8 cores it took 68 min at commit 7defd6c, with a record of three ngspice processes
+running beside it for most of that time: the whole macro's benches took 27 min and its
+faults 18 min, and the skew configuration's benches 14 min and its faults 6 min. The main
 job's figures come from the extracted core and ladder, so `make typical` builds them too.
 
 Other targets: `make model` compiles the Verilog-A model, `make netlists` rewrites the generated netlists, `make fit` the core fit,
