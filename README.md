@@ -256,7 +256,8 @@ missing) and then runs `make test`, which builds both layouts before sign-off. O
 clone with 8 cores it took 68 min at commit 7defd6c, with a record of three ngspice processes
 running beside it for most of that time: the whole macro's benches took 27 min and its
 faults 18 min, and the skew configuration's benches 14 min and its faults 6 min. The main
-job's figures come from the extracted core and ladder, so `make typical` builds them too.
+job's figures come from the extracted core and ladder, so `make typical` builds them too; on
+a clean clone of 41c8f6b it took 9 min.
 
 Other targets: `make model` compiles the Verilog-A model, `make netlists` rewrites the generated netlists, `make fit` the core fit,
 `make ladder-switches` the switch record, `make operating-point` the operating-point report,
