@@ -319,8 +319,9 @@ Start-up leg with no standing current
    and fast_hot drew 16.1 to 17.3 µA against the 16 µA row. A cut-off latch now sits behind
    the pull-up (a copy of the core current lifts it once the core runs), with a re-arm
    branch of six long PMOS that clears it when VCORE falls while the core still carries
-   current. The latch and the re-arm drew 4 to 8 nA at rest. Its re-arm sense was first drawn 1/4, and the
-   line and tempco operating points then settled on the core's low-current solutions
+   current. The latch and the re-arm drew 4 to 8 nA at rest. Its re-arm sense was first
+   drawn 1/4, and the line and tempco operating points then settled on the core's
+   low-current solutions
    (VCORE near 0.6 V, ID near 25 nA) with the pull-up cut off. Drawn 0.42/20, it raises the
    re-arm threshold from 0.44-0.86 V to 0.60-0.97 V. The start-up sweep's cases with VCORE
    pulled low exercise that re-arm. A dead core with the latch set remains a possible DC

@@ -52,10 +52,10 @@ its extracted figures to build/signoff/ostrimref/spec/values.csv.
 
 The benches that report a row after trim first trim the part at 27 °C and 3.6 V with the
 code pick of ostrimref/trim.py. The start-up, supply-step and brown-out rows run at code 41,
-the supply current at code 63 and the loop at codes 0 and 63. The accuracy and trim-range rows are taken at 27 °C and
-3.6 V at each corner's process, the start-up rows at the supplies they name, and the others
-at the corner's own supply and temperature (slow_cold -40 °C and 2.5 V, tt 27 °C and 3.6 V,
-fast_hot 125 °C and 5.5 V).
+the supply current at code 63 and the loop at codes 0 and 63. The accuracy and trim-range
+rows are taken at 27 °C and 3.6 V at each corner's process, the start-up rows at the
+supplies they name, and the others at the corner's own supply and temperature (slow_cold
+-40 °C and 2.5 V, tt 27 °C and 3.6 V, fast_hot 125 °C and 5.5 V).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -117,32 +117,33 @@ commit it ran at:
 | doc/ladder_switches.txt | `make ladder-switches` | switch on-resistance and leakage |
 | doc/trim_yield.txt | `make trim-yield` | 10,000 model dies trimmed by the production procedure, each with its own ladder mismatch and switch resistance, against the ±0.4% accuracy row |
 
-The hold-margin record holds no miss: every sample released, asserted in the dip and let
-go again, with trip points of 2.06 to 2.21 V falling and 2.21 to 2.35 V rising and the four
+The hold-margin record holds no miss: every sample released, asserted in the dip and let go
+again, with trip points of 2.06 to 2.21 V falling and 2.21 to 2.35 V rising and the four
 bias units at least 6.2 times the keeper (fs_cold). The crossings hold no miss. Their worst
 trim spare is 2.41% (sf with high resistors, seed 16), and at sf, -40 °C, 2.5 V the part
-starts in 65 µs with low passives, in 76 µs with typical ones, and in 73 to 81 µs in each
-of the 16 mismatch samples. The start-up sweep holds 22 misses in 192 phases, every one a
-slow tail of VREF with VCORE settled: after VCORE is pulled low at tt, slow_cold, sf_cold
-and sf_hot, and at the end of the 1 ms ramp to 2.5 V at sf_cold. VREF peaks at most 3.4%
-over final (sf_cold, 10 ms ramp), and the longest start-up is 84.2 µs. All 200 samples of the mismatch
-record start, with the untrimmed VREF spread at 0.59% (one sigma) and the worst spare 6.18%.
-All 10,000 model dies of the trim yield land within ±0.4% (worst -0.247%, ff with high
-resistors). signoff/pending lists these misses.
+starts in 65 µs with low passives, in 76 µs with typical ones, and in 73 to 81 µs in each of
+the 16 mismatch samples. The start-up sweep holds 22 misses in 192 phases, every one a slow
+tail of VREF with VCORE settled: after VCORE is pulled low at tt, slow_cold, sf_cold and
+sf_hot, and at the end of the 1 ms ramp to 2.5 V at sf_cold. VREF peaks at most 3.4% over
+final (sf_cold, 10 ms ramp), and the longest start-up is 84.2 µs. The mismatch record
+(spice/ at 71a3a2e) and the trim yield (model at dfeb351) were not run again with this
+start-up leg. In them all 200 samples start, with the untrimmed VREF spread at 0.59% (one
+sigma) and the worst spare 6.18%, and all 10,000 model dies land within ±0.4% (worst
+-0.247%, ff with high resistors). signoff/pending lists the misses.
 
-Plots, each made on the schematic by the script named in its title at commit 5868c33 or
-72c167d: doc/vref_temperature.png (trimmed VREF against temperature at tt, slow_cold and
-fast_hot), doc/startup.png (start-up from 10 µs ramps to 2.5, 3.6 and 5.5 V at tt),
-doc/loop_gain.png (loop gain and phase at codes 0 and 63 at tt), doc/psrr.png (PSRR after
-trim from 10 Hz to 10 MHz at tt) and doc/supply_event.png (VREF through a 1 V supply step
-from 3.5 V and back at tt).
+Plots, each made on the schematic by the script named in its title, at commit 5868c33 or
+72c167d but for doc/startup.png (start-up from 10 µs ramps to 2.5, 3.6 and 5.5 V at tt),
+which comes from f9665d5: doc/vref_temperature.png (trimmed VREF against temperature at tt,
+slow_cold and fast_hot), doc/loop_gain.png (loop gain and phase at codes 0 and 63 at tt),
+doc/psrr.png (PSRR after trim from 10 Hz to 10 MHz at tt) and doc/supply_event.png (VREF
+through a 1 V supply step from 3.5 V and back at tt).
 
 doc/datasheet.md gathers the figures after trim, every curve (with VREF against supply and
 the trim transfer) and the output noise estimate of doc/noise.txt.
 
 doc/design_review.rst holds the project's table of the review findings (DR1 to DR9, RV1 to
-RV14, RP1 to RP5, RQ1 to RQ5) with the run that covers each, and doc/design_notes.rst the design failures
-met along the way.
+RV14, RP1 to RP5, RQ1 to RQ5) with the run that covers each, and doc/design_notes.rst the
+design failures met along the way.
 
 ## Pins
 

@@ -332,6 +332,9 @@ signoff/pending holds what is not met:
 | Planted faults cc_without_rz, hold_switch_removed and hold_sink_one_unit | not caught by any row on this output stage, and kept in the configurations as listed misses |
 | Supply-current stretch row | 10.37 µA at tt, 3.6 V, against 10 µA (a stretch row, which gates nothing) |
 | Start-up sweep settling | slow tails of 0.1 to 1.7 mV after VCORE is pulled low, and of 0.2 mV at the end of a 1 ms ramp at sf_cold |
+| Hold release | the lockout lets go on a few percent of the core's current, not on its full current |
+| Paused-ramp bench | not built; the 10 ms ramps of the start-up sweep stand in for it |
+| Monotonic start-up | VREF pulses to 0.45 to 0.49 V under the hold before its rise (run C2); no row reads it |
 | Part not built | the core's metal ground return, which comes with the top cell |
 
 Every binding row and both locked stretch rows are met at every corner in run A, and every
